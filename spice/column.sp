@@ -1,7 +1,10 @@
 .subckt column VDD VSS PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 VO0 VO1 VO2 VO3 VO4 VO5 VO6 VO7 TE SEL TSTEP IREF AOUT
 
 * RECEPTORS AND BIAS
-xcore VDD VSS PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 VO0 VO1 VO2 VO3 VO4 VO5 VO6 VO7 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 TE core
+xcore VDD VSS PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 VO0 VO1 VO2 VO3 VO4 VO5 VO6 VO7 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 TE VNS core
+
+* PA REFERENCE
+xref VDD VSS VNS slowbias
 
 * TEST PORT
 xtestbias VDD VSS IREF TE PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 NBIAS testbias

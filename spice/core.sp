@@ -1,4 +1,4 @@
-.subckt core VDD VSS PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 VO0 VO1 VO2 VO3 VO4 VO5 VO6 VO7 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 TE
+.subckt core VDD VSS PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 VO0 VO1 VO2 VO3 VO4 VO5 VO6 VO7 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 TE VNS
 
 * RECEPTORS
 xr0 VDD VSS PD0 VO0 VS VB VC CTB0 VNS receptor
@@ -12,5 +12,4 @@ xr7 VDD VSS PD7 VO7 VS VB VC CTB7 VNS receptor
 
 * SHARED BIAS
 xbias VDD VSS VS VB VC TE VNS bias
-xref VDD VSS VNS slowbias
 .ends core
