@@ -1,17 +1,23 @@
 .subckt bias VDD VSS VS VB VC TE VNS
 
 * SHARED DIODE
-* four units of the receptor's Mp. Low Vt keeps VS 150 mV above PD at 8 x 120 nA in ss_cold.
+* eight units of the receptor's Mp, one drawn in each receptor cell, so each Mp mirrors the column's
+* mean. Low Vt keeps VS 150 mV above PD at 8 x 120 nA in ss_cold.
 xmb1 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb2 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb3 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb4 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb5 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb6 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb7 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb8 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AMPLIFIER FLOOR
-* Two sinks on the pA reference draw 40 pA through Mb at tt (48 pA at ff_hot), so each amplifier runs at
-* 60 pA or more in the dark and about 180 pA with 10 pA on every receptor.
-xmfloor1 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfloor2 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Three sinks on the pA reference draw about 160 pA through Mb at tt, so each amplifier runs at
+* 120 pA or more in the dark and about 180 pA with 10 pA on every receptor.
+xmfloor1 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfloor2 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfloor3 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BIAS FILTER
 * series pair, L 3.2 times the replica's at equal width, so Isat is 0.31 of Ib0 (94 fA, 1.8 pS).

@@ -9,7 +9,7 @@ xmfb VS VFB PD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 
 xmn VO PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Cm with the overlap of Mn. It damps a dim receptor under the clamped bias of a bright scene.
 xmcm VO PD VO VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* six units against four in Mb, so k=1.5; equal units because narrow pfets do not scale with W here
+* six units against eight in Mb, so k=0.75; equal units because narrow pfets do not scale with W here
 xmp1 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
