@@ -5,7 +5,7 @@ LOCKED = $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sizing logic sim test pytest signoff blocks clean
+.PHONY: all sizing logic sim test pytest signoff blocks crossings clean
 
 all: sizing logic
 
@@ -44,7 +44,7 @@ signoff: logic
 
 # BLOCK RUNS
 # Outside CI; each writes a table into doc/blocks/, which doc/blocks.rst discusses.
-BLOCK_RUNS = doc/blocks/slow_elements.rst doc/blocks/headroom.rst doc/blocks/startup.rst
+BLOCK_RUNS = doc/blocks/slow_elements.rst doc/blocks/headroom.rst doc/blocks/startup.rst doc/blocks/noise_gmin.rst
 NETLISTS = $(wildcard spice/*.sp) benches/photodiode.sp benches/blocks/core_rig.sp tools/corners.py
 
 blocks: $(BLOCK_RUNS)
@@ -62,6 +62,31 @@ doc/blocks/headroom.rst: benches/blocks/headroom.tpl $(NETLISTS) tools/blockrun.
 doc/blocks/startup.rst: benches/blocks/startup.tpl $(NETLISTS) tools/blockrun.py
 	mkdir -p doc/blocks
 	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
+	mv $@.part $@
+
+doc/blocks/noise_gmin.rst: benches/blocks/noise_gmin.tpl $(NETLISTS) tools/blockrun.py
+	mkdir -p doc/blocks
+	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot --gmin 1e-13,1e-16 > $@.part
+	mv $@.part $@
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# A missed row makes signoff sim exit 1; the table records it.
+CROSSINGS = ss_cold ff_70C_1v62 ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES = step ac idle testmode buffer
+
+crossings: doc/blocks/crossings.rst
+
+doc/blocks/crossings.rst: benches/crossings.toml signoff/sulith.toml $(NETLISTS) $(wildcard benches/*.sp) tools/md_table.py build/logic/test_ctrl.spice
+	mkdir -p doc/blocks
+	rm -f $@.part
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1; \
+		test -s build/crossings/$$corner/spec/table.md || { cat build/crossings.$$corner.log; exit 1; }; \
+		$(PYTHON) tools/md_table.py build/crossings/$$corner/spec/table.md --title $$corner \
+			--source "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner" >> $@.part; \
+		echo >> $@.part; \
+	done
 	mv $@.part $@
 
 clean:
