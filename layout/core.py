@@ -196,6 +196,19 @@ class Drawing:
             pads.append((cx, pad_y))
         return diffusions, pads, cursor
 
+    def comb(self, x0, x1, edge, side, contact_x):
+        """Poly bar joining gates beyond one edge of their strip, contacted at contact_x."""
+        sign = 1 if side == "top" else -1
+        near, far = edge + sign * 0.13, edge + sign * 0.43
+        self.rect(POLY, x0, near, x1, far)
+        pad_y = (near + far) / 2
+        left, right = min(x0, contact_x - 0.165), max(x1, contact_x + 0.165)
+        self.rect(POLY, left, pad_y - 0.165, right, pad_y + 0.165)
+        self.box(LICON, contact_x, pad_y, CONT, CONT)
+        self.box(NPC, contact_x, pad_y, CONT + 0.2, CONT + 0.2)
+        self.box(LI, contact_x, pad_y, 0.33, 0.33)
+        return pad_y
+
     def tap(self, x0, y0, x1, y1, kind):
         """Well tap (kind "n", inside an n-well) or substrate tap ("p"), contacted along its length."""
         self.rect(TAP, x0, y0, x1, y1)
@@ -229,6 +242,259 @@ class Drawing:
                 cx = x + side_x / 2 + (column - (columns - 1) / 2) * VIA3_PITCH
                 cy = y + side_y / 2 + (row - (rows - 1) / 2) * VIA3_PITCH
                 self.box(VIA3, cx, cy, 0.2, 0.2)
+
+
+# RAILS
+# Straight met2 rails along the column, over the devices; x of each centre and its width.
+RAILS = {"VSS": (28.9, 0.8), "VS": (30.0, 0.4), "VB": (30.8, 0.4), "VC": (31.6, 0.4),
+         "VNS": (32.4, 0.4), "TE": (33.2, 0.4), "VDD": (34.2, 0.8)}
+CELL_WIDTH = 35.0
+PIN_EDGE = 0.0
+
+
+def rails(drawing, height, label=False):
+    for net, (x, width) in RAILS.items():
+        drawing.rect(MET2, x - width / 2, 0, x + width / 2, height)
+        if label:
+            drawing.pin(MET2, net, x - width / 2, 0, x + width / 2, 1.0)
+
+
+def to_rail(drawing, net, x, y, low=LI):
+    """Horizontal met1 from a contact at (x, y) to a rail."""
+    drawing.via(x, y, low, MET1)
+    drawing.hwire(MET1, x, RAILS[net][0], y, 0.2)
+    drawing.via(RAILS[net][0], y, MET1, MET2)
+
+
+def strip_width(items):
+    return sum((SD if item == "c" else GAP) if isinstance(item, str) else item[0] for item in items)
+
+
+# RECEPTOR CELL
+def receptor(library):
+    """One receptor with one unit of Mb; the ports sit on its left edge and on the rails."""
+    cell = Drawing(library, "receptor_cell")
+    d = cell
+
+    # substrate tap and VSS
+    tap_y = 0.555
+    d.tap(1.0, tap_y - 0.205, RAILS["VSS"][0] + 0.3, tap_y + 0.205, "p")
+    d.via(RAILS["VSS"][0], tap_y, LI, MET3)
+
+    # NFET ROW
+    # Strips share a top edge, so their pads line up on the PD bus.
+    top_n = 3.6
+    vo_bus, pd_bus = 1.25, top_n + 0.335
+    x = 1.5
+    cm_w = MCM[0] / 2                                            # Cm as two fingers
+    cm, cm_gates, end = d.strip(x, top_n - cm_w, cm_w, ["c", (MCM[1], "top"), "c", (MCM[1], "top"), "c"], "n")
+    x = end + 0.8
+    mn, mn_gates, end = d.strip(x, top_n - MN[0], MN[0], ["c", (MN[1], "top"), "c"], "n")
+    x = end + 2.0
+    mas, mas_gates, end = d.strip(x, top_n - MAS[0], MAS[0], ["c", (MAS[1], "bottom"), "c"], "n")
+    x = end + 1.0
+    mfb, mfb_gates, end = d.strip(x, top_n - MFB[0], MFB[0], ["c", (MFB[1], "bottom"), "c"], "n")
+
+    # VO bus, also the VO pin
+    for cx in cm:
+        d.vwire(LI, cx, top_n - cm_w + 0.1, vo_bus, 0.17)
+        d.via(cx, vo_bus, LI, MET1)
+    d.vwire(LI, mn[1], top_n - MN[0] + 0.1, vo_bus, 0.17)
+    d.via(mn[1], vo_bus, LI, MET1)
+    d.hwire(MET1, PIN_EDGE + 0.1, mn[1], vo_bus, 0.2)
+
+    # sources to the tap
+    for cx, bottom in ((mn[0], top_n - MN[0]), (mas[0], top_n - MAS[0])):
+        d.vwire(LI, cx, bottom + 0.1, tap_y, 0.17)
+
+    # PD bus, also the PD pin
+    for gx, gy in cm_gates + mn_gates:
+        d.via(gx, gy, LI, MET1)
+    d.vwire(LI, mfb[0], top_n - 0.1, pd_bus, 0.17)
+    d.via(mfb[0], pd_bus, LI, MET1)
+    d.hwire(MET1, PIN_EDGE + 0.1, mfb[0], pd_bus, 0.2)
+
+    # Mas gate to VNS, Mfb drain to VS
+    to_rail(d, "VNS", mas_gates[0][0], mas_gates[0][1] - 0.0)
+    vs_y = 4.6
+    d.vwire(LI, mfb[1], top_n - 0.1, vs_y, 0.17)
+    to_rail(d, "VS", mfb[1], vs_y)
+
+    # GAD spine from the Mas drain, VFB spine from the Mfb gate
+    gad_x, gad_y0 = mas[1], 4.5
+    d.vwire(LI, gad_x, top_n - 0.1, gad_y0, 0.17)
+    d.via(gad_x, gad_y0, LI, MET2)
+    vfb_x0, vfb_y0 = mfb_gates[0]
+    d.via(vfb_x0, vfb_y0, LI, MET2)
+
+    # VDD WELL
+    # Mp row: VO contacts down to the VO bus, XP contacts up to the XP bus, VB pads on top.
+    vo_x = 0.8                                                  # VO spine
+    mp_y = 5.5
+    mp_bus = mp_y - 0.4
+    items = ["c"]
+    for _ in range(MP_UNITS):
+        items += [(MP[1], "top"), "c"]
+    x0 = 1.8
+    mp, mp_gates, mp_end = d.strip(x0, mp_y, MP[0], items, "plvt")
+    vb_bus = mp_gates[0][1]
+    xp_bus = mp_y + MP[0] + 1.0
+    for index, cx in enumerate(mp):
+        if index % 2 == 0:
+            d.vwire(LI, cx, mp_y + 0.1, mp_bus, 0.17)
+            d.via(cx, mp_bus, LI, MET1)
+        else:
+            d.vwire(LI, cx, mp_y + MP[0] - 0.1, xp_bus, 0.17)
+            d.via(cx, xp_bus, LI, MET1)
+    d.hwire(MET1, vo_x, mp[-1], mp_bus, 0.2)
+    d.via(vo_x, mp_bus, MET1, MET2)
+    for gx, gy in mp_gates:
+        d.via(gx, gy, LI, MET1)
+    d.hwire(MET1, mp_gates[0][0], RAILS["VB"][0], vb_bus, 0.2)
+    d.via(RAILS["VB"][0], vb_bus, MET1, MET2)
+
+    # Ml row: XP contacts down, VDD contacts up to the well tap, VC pads on top
+    ml_y = xp_bus + 0.4
+    items = ["c"]
+    for _ in range(ML_UNITS):
+        items += [(ML[1], "top"), "c"]
+    ml, ml_gates, ml_end = d.strip(x0, ml_y, ML[0], items, "p")
+    vc_bus = ml_gates[0][1]
+    ntap_y = vc_bus + 0.5
+    for index, cx in enumerate(ml):
+        if index % 2 == 0:
+            d.vwire(LI, cx, ml_y + 0.1, xp_bus, 0.17)
+            d.via(cx, xp_bus, LI, MET1)
+        else:
+            d.vwire(LI, cx, ml_y + ML[0] - 0.1, ntap_y, 0.17)
+    xp_cells = [cx for index, cx in enumerate(mp) if index % 2] + [cx for index, cx in enumerate(ml) if index % 2 == 0]
+    d.hwire(MET1, min(xp_cells), max(xp_cells), xp_bus, 0.2)
+    for gx, gy in ml_gates:
+        d.via(gx, gy, LI, MET1)
+    d.hwire(MET1, ml_gates[0][0], RAILS["VC"][0], vc_bus, 0.2)
+    d.via(RAILS["VC"][0], vc_bus, MET1, MET2)
+
+    # Mb unit beside Ml: gate pad below, tied to its VS drain in li
+    mb, mb_gates, mb_end = d.strip(ml_end + 1.0, ml_y, MP[0], ["c", (MP[1], "bottom"), "c"], "plvt")
+    d.vwire(LI, mb[0], ml_y + MP[0] - 0.1, ntap_y, 0.17)
+    mb_pad = mb_gates[0][1]
+    d.vwire(LI, mb[1], ml_y + 0.1, mb_pad, 0.17)
+    d.hwire(LI, mb_gates[0][0], mb[1], mb_pad, 0.17)
+    to_rail(d, "VS", mb[1], mb_pad)
+
+    # well tap on VDD
+    tap_right = RAILS["VDD"][0] + 0.3
+    d.tap(x0, ntap_y - 0.205, tap_right, ntap_y + 0.205, "n")
+    d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
+    d.well(x0, mp_y, tap_right, ntap_y + 0.205)
+    vdd_well_top = ntap_y + 0.205 + WELL_ENCLOSURE
+
+    # VO WELL
+    # Mad's four halves on strips stacked under one poly gate; inner nodes strapped at alternate ends.
+    pitch = MAD[0] + 0.38
+    ya = vdd_well_top + WELL_SPACING + 0.6
+    gate_x = 10.8
+    y_strips = [ya + index * pitch for index in range(4)]
+    a_items = ["c", (MAR[1], "bottom"), "c", (MAD[1], "bottom"), "c"]
+    d_items = ["c", (MW[1], "top"), "c", (MAD[1], None), "c"]
+    sa, ga, _ = d.strip(gate_x - strip_width(a_items[:3]), y_strips[0], MAD[0], a_items, "p")
+    sb, _, _ = d.strip(gate_x - SD, y_strips[1], MAD[0], ["c", (MAD[1], None), "c"], "p")
+    sc, _, _ = d.strip(gate_x - SD, y_strips[2], MAD[0], ["c", (MAD[1], None), "c"], "p")
+    sd, gd, mad_end = d.strip(gate_x - strip_width(d_items[:3]), y_strips[3], MAD[0], d_items, "p")
+    d.rect(POLY, gate_x, y_strips[0], gate_x + MAD[1], y_strips[3] + MAD[0])
+    half = MAD[0] / 2
+    d.vwire(LI, sa[-1], y_strips[0] + half, y_strips[1] + half, 0.17)   # M1
+    d.vwire(LI, sb[0], y_strips[1] + half, y_strips[2] + half, 0.17)    # MID
+    d.vwire(LI, sc[-1], y_strips[2] + half, y_strips[3] + half, 0.17)   # M3
+
+    # GAD: replica drain and gate, Mad gate, Mas drain
+    pad_y = ga[0][1]
+    d.vwire(LI, sa[0], y_strips[0] + half, pad_y, 0.17)
+    d.hwire(LI, sa[0], ga[0][0], pad_y, 0.17)
+    d.via(ga[0][0], pad_y, LI, MET1)
+    d.via(ga[1][0], pad_y, LI, MET1)
+    d.hwire(MET1, ga[0][0], gad_x, pad_y, 0.2)
+    d.via(gad_x, pad_y, MET1, MET2)
+    d.vwire(MET2, gad_x, gad_y0, pad_y, 0.2)
+
+    # VO: replica source and Mw source to the well tap, the tap to the VO spine
+    tap_x = sd[0] - 0.75
+    vo_low = pad_y - 0.55
+    d.tap(tap_x - 0.205, y_strips[0], tap_x + 0.205, y_strips[3] + MAD[0], "n")
+    d.vwire(LI, sa[1], y_strips[0] + half, vo_low, 0.17)
+    d.hwire(LI, vo_x, sa[1], vo_low, 0.17)
+    d.vwire(LI, tap_x, vo_low, y_strips[0] + 0.3, 0.17)
+    d.hwire(LI, tap_x, sd[0], y_strips[3] + half, 0.17)
+    d.via(vo_x, vo_low, LI, MET2)
+    d.vwire(MET2, vo_x, vo_bus, vo_low, 0.2)
+    d.via(vo_x, vo_bus, MET1, MET2)
+    tap_r = mad_end + 0.5                                       # second tap, for latch-up spacing
+    d.tap(tap_r - 0.205, y_strips[0], tap_r + 0.205, y_strips[3] + MAD[0], "n")
+    d.vwire(LI, tap_r, vo_low, y_strips[0] + 0.3, 0.17)
+    d.via(tap_r, vo_low, LI, MET1)
+    d.hwire(MET1, vo_x, tap_r, vo_low, 0.2)
+    d.well(tap_x - 0.205, y_strips[0], tap_r + 0.205, y_strips[3] + MAD[0])
+    d.rect(PSDM, sd[0] - SD / 2 - IMPLANT, y_strips[0] - IMPLANT, mad_end + IMPLANT, y_strips[3] + MAD[0] + IMPLANT)
+
+    # VFB: Mw gate and the shared diffusion of Mad's VFB end, up to Cf's bottom plate
+    vfb_x, vfb_y = sd[1], gd[0][1]
+    d.vwire(LI, vfb_x, y_strips[3] + half, vfb_y, 0.17)
+    d.hwire(LI, gd[0][0], vfb_x, vfb_y, 0.17)
+    d.via(vfb_x, vfb_y, LI, MET3)
+    vfb_turn = vdd_well_top + 0.45
+    d.vwire(MET2, vfb_x0, vfb_y0, vfb_turn, 0.2)
+    d.via(vfb_x0, vfb_turn, MET1, MET2)
+    d.hwire(MET1, vfb_x, vfb_x0, vfb_turn, 0.2)
+    d.via(vfb_x, vfb_turn, MET1, MET2)
+    d.vwire(MET2, vfb_x, vfb_turn, vfb_y, 0.2)
+
+    # MIM CAPACITORS
+    # Cf's bottom plate reaches the VFB stack; Ca sits right of it over the devices.
+    cf_x1 = vfb_x - 0.655
+    cf_y1 = vfb_y + 0.25
+    cf_x0, cf_y0 = cf_x1 - CF_SIDE, cf_y1 - CF_SIDE
+    d.mim(cf_x0, cf_y0, CF_SIDE, CF_SIDE)
+    d.rect(MET3, cf_x0 - CAPM_BOTTOM, cf_y0 - CAPM_BOTTOM, vfb_x + 0.25, cf_y1 + CAPM_BOTTOM)
+    d.via(vfb_x, vfb_y, MET3, MET4)
+
+    ca_x0, ca_y0 = vfb_x + 0.25 + 1.5, 1.4
+    ca_pitch = CA_SIDE + 0.84
+    ca_columns = math.ceil(math.sqrt(CA_UNITS))
+    ca_rows = math.ceil(CA_UNITS / ca_columns)
+    for unit in range(CA_UNITS):
+        ux = ca_x0 + (unit % ca_columns) * ca_pitch
+        uy = ca_y0 + (unit // ca_columns) * ca_pitch
+        d.mim(ux, uy, CA_SIDE, CA_SIDE)
+    ca_x1 = ca_x0 + ca_columns * ca_pitch - 0.84
+    ca_y1 = ca_y0 + ca_rows * ca_pitch - 0.84
+    d.rect(MET3, ca_x0 - CAPM_BOTTOM, 0.3, ca_x1 + CAPM_BOTTOM, ca_y1 + CAPM_BOTTOM)
+    d.rect(MET4, ca_x0, ca_y0, ca_x1, ca_y1)
+    d.hwire(MET4, vfb_x, ca_x0 + 0.25, vfb_y, 0.5)
+
+    ct_x0, ct_y0 = cf_x0, 8.0
+    d.mim(ct_x0, ct_y0, CT_SIDE, CT_SIDE)
+    ctb_y = ct_y0 + CT_SIDE / 2
+    d.hwire(MET3, PIN_EDGE + 0.25, ct_x0, ctb_y, 0.8)
+    d.hwire(MET4, ct_x0 + CT_SIDE / 2, ca_x0 + 0.25, ctb_y, 0.5)
+
+    # Cf's top plate to VO through an island of met3
+    island_y = cf_y0 + CF_SIDE * 0.75
+    d.via(vo_x, island_y, MET2, MET4)
+    d.vwire(MET2, vo_x, vo_low, island_y, 0.2)
+    d.hwire(MET4, vo_x, cf_x0 + 0.25, island_y, 0.5)
+
+    height = max(ca_y1 + 1.04, cf_y1 + CAPM_BOTTOM + 1.2, y_strips[3] + MAD[0] + WELL_ENCLOSURE + 0.7)
+    height = math.ceil(height / 0.2) * 0.2
+    rails(d, height)
+    pins = {"VO": (MET1, vo_bus - 0.1, vo_bus + 0.1), "PD": (MET1, pd_bus - 0.1, pd_bus + 0.1),
+            "CTB": (MET3, ctb_y - 0.4, ctb_y + 0.4)}
+    return cell, height, pins
+
+
+def edge_pins(drawing, pins, y, suffix=""):
+    """Port labels of a placed cell, on its metal at the column's left edge."""
+    for net, (layer, low, high) in pins.items():
+        drawing.pin(layer, net + suffix, PIN_EDGE, y + low, PIN_EDGE + 0.2, y + high)
 
 
 # TEST CELL
@@ -295,6 +561,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--test", action="store_true", help="write the device test cell only")
+    parser.add_argument("--receptor", action="store_true", help="write one receptor cell only")
     args = parser.parse_args()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     out = Path(args.out)
@@ -302,6 +569,14 @@ def main():
     if args.test:
         device_test(library)
         library.write_gds(out / "devtest.gds")
+        return
+    if args.receptor:
+        cell, height, pins = receptor(library)
+        top = Drawing(library, "rtest")
+        top.place(cell, 0, 0)
+        edge_pins(top, pins, 0)
+        rails(top, height, label=True)
+        library.write_gds(out / "rtest.gds")
         return
 
 
