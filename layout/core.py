@@ -156,8 +156,9 @@ class Drawing:
         """Gates in series on one diffusion strip.
 
         items alternate diffusions and gates: a diffusion is "c" (contacted) or "u" (short, no
-        contact), a gate is (length, pad) with pad "top", "bottom" or None. Returns the contact
-        x of each diffusion (None if uncontacted) and, for each gate, its centre x and pad y.
+        contact), a gate is (length, pad) or (length, pad, shift) with pad "top", "bottom" or None.
+        Returns the contact x of each diffusion (None if uncontacted) and, for each gate, its pad's
+        centre x and y.
         """
         cursor = x
         diffusions, gates = [], []
@@ -167,8 +168,8 @@ class Drawing:
                 diffusions.append((cursor + length / 2) if item == "c" else None)
                 cursor += length
             else:
-                length, pad = item
-                gates.append((cursor, cursor + length, pad))
+                length, pad, shift = (item + (0.0,))[:3]
+                gates.append((cursor, cursor + length, pad, shift))
                 cursor += length
         self.rect(DIFF, x, y, cursor, y + width)
         implant = NSDM if kind == "n" else PSDM
@@ -180,16 +181,18 @@ class Drawing:
             if cx is not None:
                 self.licons(cx, y, y + width)
         pads = []
-        for g0, g1, pad in gates:
+        for g0, g1, pad, shift in gates:
             self.rect(POLY, g0, y - ENDCAP, g1, y + width + ENDCAP)
-            cx = (g0 + g1) / 2
+            cx = (g0 + g1) / 2 + shift
             pad_y = None
             if pad:
                 sign = 1 if pad == "top" else -1
                 edge = y + width if pad == "top" else y
                 pad_y = edge + sign * (0.25 + CONT / 2)
                 half = max((g1 - g0) / 2, 0.165)
-                self.rect(POLY, cx - half, edge, cx + half, pad_y + sign * (CONT / 2 + 0.08))
+                self.rect(POLY, cx - shift - half, edge, cx - shift + half, edge + sign * 0.13)
+                self.rect(POLY, cx - max(half - abs(shift), 0.165), edge + sign * 0.1,
+                          cx + max(half - abs(shift), 0.165), pad_y + sign * (CONT / 2 + 0.08))
                 self.box(LICON, cx, pad_y, CONT, CONT)
                 self.box(NPC, cx, pad_y, CONT + 0.2, CONT + 0.2)
                 self.box(LI, cx, pad_y, 0.33, 0.33)
@@ -497,6 +500,191 @@ def edge_pins(drawing, pins, y, suffix=""):
         drawing.pin(layer, net + suffix, PIN_EDGE, y + low, PIN_EDGE + 0.2, y + high)
 
 
+# BIAS CELL
+def chain(lengths, pad=None):
+    """Items of gates in series with short uncontacted diffusions, contacted at both ends."""
+    items = ["c"]
+    for index, length in enumerate(lengths):
+        items += [(length, pad), "c" if index == len(lengths) - 1 else "u"]
+    return items
+
+
+def bias_cell(library):
+    """The shared bias but Mb: floor sinks, bias filter with bypass, clamp replica and Cb."""
+    cell = Drawing(library, "bias_cell")
+    d = cell
+
+    # substrate tap
+    tap_y = 0.555
+    d.tap(1.0, tap_y - 0.205, RAILS["VSS"][0] + 0.3, tap_y + 0.205, "p")
+    d.via(RAILS["VSS"][0], tap_y, LI, MET2)
+
+    # NFET ROW: test inverter's nfet, floor sinks, clamp threshold sink
+    top_n = 5.6
+    vs_y, vc_y = 6.6, 7.1
+    mti, mti_gates, _ = d.strip(1.8, top_n - MTI[0], MTI[0], ["c", (MTI[1], "bottom", 0.1), "c"], "n")
+    floor_w = MFLOOR[0] / 2                                      # each unit as two fingers
+    items = ["c"]
+    for _ in range(2 * MFLOOR_UNITS):
+        items += [(MFLOOR[1], None), "c"]
+    mfl, mfl_gates, mfl_end = d.strip(3.6, top_n - floor_w, floor_w, items, "n")
+    vns_y = d.comb(3.6 + SD, mfl_end - SD, top_n, "top", mfl_end + 0.45)
+    mi_fingers = 8
+    mi_w = MI[0] / mi_fingers
+    items = ["c"]
+    for _ in range(mi_fingers):
+        items += [(MI[1], None), "c"]
+    mi_x = mfl_end + 1.27
+    mi, mi_gates, mi_end = d.strip(mi_x, top_n - mi_w, mi_w, items, "n")
+    d.comb(mi_x + SD, mi_end - SD, top_n, "top", mi_end + 0.45)
+    d.via(mfl_end + 0.45, vns_y, LI, MET1)
+    d.via(mi_end + 0.45, vns_y, LI, MET1)
+    d.hwire(MET1, mfl_end + 0.45, RAILS["VNS"][0], vns_y, 0.2)
+    d.via(RAILS["VNS"][0], vns_y, MET1, MET2)
+
+    for index, cx in enumerate(mfl):
+        if index % 2 == 0:
+            d.vwire(LI, cx, top_n - floor_w + 0.1, tap_y, 0.17)
+        else:
+            d.vwire(LI, cx, top_n - 0.1, vs_y, 0.17)
+            d.via(cx, vs_y, LI, MET1)
+    d.hwire(MET1, mfl[1], RAILS["VS"][0], vs_y, 0.2)
+    d.via(RAILS["VS"][0], vs_y, MET1, MET2)
+    for index, cx in enumerate(mi):
+        if index % 2 == 0:
+            d.vwire(LI, cx, top_n - mi_w + 0.1, tap_y, 0.17)
+        else:
+            d.vwire(LI, cx, top_n - 0.1, vc_y, 0.17)
+            d.via(cx, vc_y, LI, MET1)
+    d.hwire(MET1, mi[1], RAILS["VC"][0], vc_y, 0.2)
+    d.via(RAILS["VC"][0], vc_y, MET1, MET2)
+
+    d.vwire(LI, mti[0], top_n - 0.3, tap_y, 0.17)
+    to_rail(d, "TE", mti_gates[0][0], mti_gates[0][1])
+    teb_x = mti[1]
+    d.vwire(LI, teb_x, top_n - 0.3, 6.1, 0.17)
+    d.via(teb_x, 6.1, LI, MET2)
+
+    # Ib0 SINK: three unit nfets in series, GF at its right end
+    mfs_y = 7.9
+    mfs, mfs_gates, mfs_end = d.strip(1.0, mfs_y, MFS[0], chain([MFS[1]] * MFS_UNITS, pad="top"), "n")
+    for gx, gy in mfs_gates:
+        d.via(gx, gy, LI, MET1)
+    d.hwire(MET1, mfs_gates[0][0], RAILS["VNS"][0], mfs_gates[0][1], 0.2)
+    d.via(RAILS["VNS"][0], mfs_gates[0][1], MET1, MET2)
+    d.vwire(LI, mfs[0], mfs_y + 0.2, tap_y, 0.17)
+    gf_x = mfs[-1]
+    d.vwire(LI, gf_x, mfs_y + 0.2, 9.2, 0.17)
+    d.via(gf_x, 9.2, LI, MET2)
+
+    # FILTER WELL: bypass, filter pair with a short MIDF between its gates, replica
+    fy = 10.3
+    items = ["c", (MTB[1], "top"), "c", (MF[1], "top"), "u", (MF[1], "top"), "c", (MFR[1], "top"), "c"]
+    fl, fl_gates, fl_end = d.strip(1.0, fy, MF[0], items, "p")
+    vs2_y = fy - 0.55
+    for cx in (fl[0], fl[3]):
+        d.vwire(LI, cx, fy + 0.2, vs2_y, 0.17)
+        d.via(cx, vs2_y, LI, MET1)
+    d.hwire(MET1, fl[0], RAILS["VS"][0], vs2_y, 0.32)
+    d.via(RAILS["VS"][0], vs2_y, MET1, MET2)
+    gf_bus = fl_gates[1][1]
+    for gx, gy in fl_gates[1:]:
+        d.via(gx, gy, LI, MET1)
+    d.vwire(LI, fl[4], fy + 0.2, gf_bus, 0.17)
+    d.via(fl[4], gf_bus, LI, MET1)
+    d.hwire(MET1, fl_gates[1][0], fl[4], gf_bus, 0.2)
+    d.vwire(MET2, gf_x, 9.2, gf_bus, 0.2)
+    d.via(gf_x, gf_bus, MET1, MET2)
+    vb_y = gf_bus + 0.55
+    d.vwire(LI, fl[1], fy + 0.2, vb_y, 0.17)
+    to_rail(d, "VB", fl[1], vb_y)
+    ftap_y = vb_y + 0.6
+    d.tap(1.0, ftap_y - 0.205, RAILS["VDD"][0] + 0.3, ftap_y + 0.205, "n")
+    d.via(RAILS[FILTER_WELL][0], ftap_y, LI, MET2)
+    d.well(1.0, fy, RAILS["VDD"][0] + 0.3, ftap_y + 0.205)
+    filter_top = ftap_y + 0.205 + WELL_ENCLOSURE
+
+    # TEB from the inverter to the bypass gate and up to the inverter's pfet
+    teb_turn = filter_top + 0.6
+    d.vwire(MET2, teb_x, 6.1, teb_turn, 0.2)
+    d.via(teb_x, gf_bus, MET1, MET2)
+    d.hwire(MET1, teb_x, fl_gates[0][0], gf_bus, 0.2)
+    d.via(fl_gates[0][0], gf_bus, LI, MET1)
+
+    # VDD WELL: clamp replica in three aligned strips, inverter pfet beside them
+    cy0 = filter_top + WELL_SPACING + 0.5 + 0.5
+    pitch = MC[0] + 0.5
+    per_strip = 3
+    strips = [list(range(start, min(start + per_strip, MC_UNITS))) for start in range(0, MC_UNITS, per_strip)]
+    contacts = []
+    for row, units in enumerate(strips):
+        items = chain([MC[1]] * len(units))
+        if row == 0:
+            items[1] = (MC[1], "bottom")
+            items[3] = (MC[1], "bottom")
+            items[5] = (MC[1], "bottom")
+        found, gates, _ = d.strip(1.0, cy0 + row * pitch, MC[0], items, "p")
+        contacts.append(found)
+        if row == 0:
+            pads = gates
+    last_top = cy0 + (len(strips) - 1) * pitch + MC[0]
+    d.rect(PSDM, 1.0 - IMPLANT, cy0 - IMPLANT, 1.0 + strip_width(chain([MC[1]] * per_strip)) + IMPLANT,
+           last_top + IMPLANT)
+    for column in range(per_strip):
+        gx0 = 1.0 + SD + column * (MC[1] + GAP)
+        rows = [row for row, units in enumerate(strips) if len(units) > column]
+        d.rect(POLY, gx0, cy0, gx0 + MC[1], cy0 + rows[-1] * pitch + MC[0])
+    half = MC[0] / 2
+    for row in range(len(strips) - 1):
+        side = -1 if row % 2 == 0 else 0
+        x_side = contacts[row][side]
+        d.vwire(LI, x_side, cy0 + row * pitch + half, cy0 + (row + 1) * pitch + half, 0.17)
+    # the chain runs right on even strips and left on odd ones, so strips alternate direction
+    pad_y = pads[0][1]
+    d.vwire(LI, contacts[0][0], cy0 + half, pad_y, 0.17)
+    d.hwire(LI, contacts[0][0], pads[0][0], pad_y, 0.17)
+    for gx, gy in pads:
+        d.via(gx, gy, LI, MET1)
+    d.hwire(MET1, pads[0][0], RAILS["VC"][0], pad_y, 0.2)
+    d.via(RAILS["VC"][0], pad_y, MET1, MET2)
+    vdd_x = contacts[-1][-1] if (len(strips) - 1) % 2 == 0 else contacts[-1][0]
+    ntap_y = last_top + 0.7
+    d.vwire(LI, vdd_x, last_top - 0.2, ntap_y, 0.17)
+
+    mtp_x = 27.0
+    mtp_y = last_top - MC[0] / 2 - MTP[0]
+    mtp, mtp_gates, mtp_end = d.strip(mtp_x, mtp_y, MTP[0], ["c", (MTP[1], "bottom"), "c"], "p")
+    d.vwire(LI, mtp[0], mtp_y + 0.2, ntap_y, 0.17)
+    to_rail(d, "TE", mtp_gates[0][0], mtp_gates[0][1])
+    teb_x2 = mtp[1]
+    teb_top = mtp_y - 0.9
+    d.vwire(LI, teb_x2, mtp_y + 0.2, mtp_y + MTP[0] + 0.4, 0.17)
+    d.via(teb_x2, mtp_y + MTP[0] + 0.4, LI, MET2)
+    d.via(teb_x, teb_turn, MET1, MET2)
+    d.hwire(MET1, teb_x, teb_x2, teb_turn, 0.2)
+    d.via(teb_x2, teb_turn, MET1, MET2)
+    d.vwire(MET2, teb_x2, teb_turn, mtp_y + MTP[0] + 0.4, 0.2)
+
+    d.tap(1.0, ntap_y - 0.205, RAILS["VDD"][0] + 0.3, ntap_y + 0.205, "n")
+    d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
+    d.well(1.0, cy0, RAILS["VDD"][0] + 0.3, ntap_y + 0.205)
+
+    # HOLD CAPACITOR Cb: VB below on met3, VDD above on met4
+    cb_x, cb_y = 1.0, 1.2
+    d.mim(cb_x, cb_y, CB_SIDE, CB_SIDE)
+    ext_y = 3.0
+    d.hwire(MET3, cb_x + CB_SIDE, RAILS["VB"][0] + 0.25, ext_y, 0.6)
+    d.via(RAILS["VB"][0], ext_y, MET2, MET3)
+    top_y = cb_y + CB_SIDE * 0.75
+    d.hwire(MET4, cb_x + CB_SIDE - 0.25, RAILS["VDD"][0], top_y, 0.5)
+    d.via(RAILS["VDD"][0], top_y, MET2, MET4)
+
+    height = max(cb_y + CB_SIDE + 1.04, ntap_y + 0.205 + WELL_ENCLOSURE + 0.7)
+    height = math.ceil(height / 0.2) * 0.2
+    rails(d, height)
+    return cell, height
+
+
 # TEST CELL
 def device_test(library):
     """One of each device kind and one MIM unit, for a first DRC and LVS (layout/devtest.sp)."""
@@ -561,6 +749,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--test", action="store_true", help="write the device test cell only")
+    parser.add_argument("--bias", action="store_true", help="write the bias cell only")
     parser.add_argument("--receptor", action="store_true", help="write one receptor cell only")
     args = parser.parse_args()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -569,6 +758,13 @@ def main():
     if args.test:
         device_test(library)
         library.write_gds(out / "devtest.gds")
+        return
+    if args.bias:
+        cell, height = bias_cell(library)
+        top = Drawing(library, "btest")
+        top.place(cell, 0, 0)
+        rails(top, height, label=True)
+        library.write_gds(out / "btest.gds")
         return
     if args.receptor:
         cell, height, pins = receptor(library)
