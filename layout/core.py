@@ -685,6 +685,74 @@ def bias_cell(library):
     return cell, height
 
 
+# DUMMY CELL
+def dummy_cell(library):
+    """Dummy nfets, Mp units and MIM units at an end of the row, every terminal on its supply."""
+    cell = Drawing(library, "dummy_cell")
+    d = cell
+
+    tap_y = 0.555
+    d.tap(1.0, tap_y - 0.205, RAILS["VSS"][0] + 0.3, tap_y + 0.205, "p")
+    d.via(RAILS["VSS"][0], tap_y, LI, MET2)
+
+    # nfets on VSS, gates joined below
+    ny = 1.7
+    items = ["c"]
+    for _ in range(3):
+        items += [(MN[1], None), "c"]
+    nd, _, n_end = d.strip(1.5, ny, MAS[0], items, "n")
+    comb_y = d.comb(1.5 + SD, n_end - SD, ny, "bottom", n_end + 0.45)
+    for cx in nd:
+        d.vwire(LI, cx, ny + 0.2, tap_y, 0.17)
+    d.vwire(LI, n_end + 0.45, comb_y, tap_y, 0.17)
+
+    # Mp units on VDD, gates joined above
+    py = ny + MAS[0] + 1.3
+    items = ["c"]
+    for _ in range(MP_UNITS):
+        items += [(MP[1], None), "c"]
+    pd, _, p_end = d.strip(1.8, py, MP[0], items, "plvt")
+    ntap_y = py + MP[0] + 0.9
+    comb_y = d.comb(1.8 + SD, p_end - SD, py + MP[0], "top", p_end + 0.45)
+    for cx in pd:
+        d.vwire(LI, cx, py + 0.2, ntap_y, 0.17)
+    d.vwire(LI, p_end + 0.45, comb_y, ntap_y, 0.17)
+    d.tap(1.8, ntap_y - 0.205, RAILS["VDD"][0] + 0.3, ntap_y + 0.205, "n")
+    d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
+    d.well(1.8, py, RAILS["VDD"][0] + 0.3, ntap_y + 0.205)
+
+    height = ntap_y + 0.205 + WELL_ENCLOSURE + 0.7
+    height = math.ceil(height / 0.2) * 0.2
+    rails(d, height)
+    return cell, height
+
+
+# CORE
+def core(library):
+    """Bias block, dummy row, eight receptors at one pitch, dummy row; ports at the left edge and on the rails."""
+    receptor_drawing, receptor_height, pins = receptor(library)
+    bias_drawing, bias_height = bias_cell(library)
+    dummy_drawing, dummy_height = dummy_cell(library)
+    top = Drawing(library, "core")
+
+    y = 0.0
+    top.place(bias_drawing, 0, y)
+    y += bias_height
+    top.place(dummy_drawing, 0, y)
+    y += dummy_height
+    for index in range(RECEPTORS):
+        top.place(receptor_drawing, 0, y)
+        edge_pins(top, pins, y, str(index))
+        y += receptor_height
+    top.place(dummy_drawing, 0, y)
+    y += dummy_height
+
+    for net in ("VDD", "VSS", "TE", "VNS"):
+        x, width = RAILS[net]
+        top.pin(MET2, net, x - width / 2, 0, x + width / 2, 1.0)
+    return top, receptor_height, y
+
+
 # TEST CELL
 def device_test(library):
     """One of each device kind and one MIM unit, for a first DRC and LVS (layout/devtest.sp)."""
@@ -774,6 +842,9 @@ def main():
         rails(top, height, label=True)
         library.write_gds(out / "rtest.gds")
         return
+    top, pitch, height = core(library)
+    library.write_gds(out / "core.gds")
+    print(f"core {CELL_WIDTH:.1f} x {height:.1f} um, receptor pitch {pitch:.1f} um")
 
 
 if __name__ == "__main__":
