@@ -21,7 +21,7 @@ MAR = (0.42, 2.0)
 MAS = (0.42, 8.0)
 MW = (0.42, 8.0)
 MAD_VFB_WELL = "VO"          # well of the VFB-end device of Mad
-CF_SIDE, CF_UNITS = 5.0, 1
+CF_SIDE = 5.0               # Cf is one unit
 CA_SIDE, CA_UNITS = 18.3, 1  # Ca becomes units of Cf's side once the schematic has them
 CT_SIDE = 2.0
 
@@ -460,25 +460,39 @@ def receptor(library):
     d.rect(MET3, cf_x0 - CAPM_BOTTOM, cf_y0 - CAPM_BOTTOM, vfb_x + 0.25, cf_y1 + CAPM_BOTTOM)
     d.via(vfb_x, vfb_y, MET3, MET4)
 
+    # Ca units on one bottom plate; each top plate has its own met4 strap to the VFB bus
     ca_x0, ca_y0 = vfb_x + 0.25 + 1.5, 1.4
     ca_pitch = CA_SIDE + 0.84
-    ca_columns = math.ceil(math.sqrt(CA_UNITS))
+    fit = int((CELL_WIDTH - 0.2 - ca_x0 + 0.84) / ca_pitch)
+    ca_columns = min(math.ceil(math.sqrt(CA_UNITS)), fit)
     ca_rows = math.ceil(CA_UNITS / ca_columns)
+    bus_x = vfb_x + 0.9
+    strap_ys = []
     for unit in range(CA_UNITS):
-        ux = ca_x0 + (unit % ca_columns) * ca_pitch
+        column = unit % ca_columns
+        ux = ca_x0 + column * ca_pitch
         uy = ca_y0 + (unit // ca_columns) * ca_pitch
-        d.mim(ux, uy, CA_SIDE, CA_SIDE)
+        d.mim(ux, uy, CA_SIDE, CA_SIDE, bottom=False)
+        # the first unit of a row hangs on the bus, the others on their left neighbour
+        if column == 0:
+            strap_y = uy + CA_SIDE / 2
+            d.hwire(MET4, bus_x, ux + 0.25, strap_y, 0.5)
+            strap_ys.append(strap_y)
+        else:
+            d.rect(MET4, ux - 0.84, uy, ux, uy + CA_SIDE)
     ca_x1 = ca_x0 + ca_columns * ca_pitch - 0.84
     ca_y1 = ca_y0 + ca_rows * ca_pitch - 0.84
     d.rect(MET3, ca_x0 - CAPM_BOTTOM, 0.3, ca_x1 + CAPM_BOTTOM, ca_y1 + CAPM_BOTTOM)
-    d.rect(MET4, ca_x0, ca_y0, ca_x1, ca_y1)
-    d.hwire(MET4, vfb_x, ca_x0 + 0.25, vfb_y, 0.5)
 
     ct_x0, ct_y0 = cf_x0, 8.0
     d.mim(ct_x0, ct_y0, CT_SIDE, CT_SIDE)
     ctb_y = ct_y0 + CT_SIDE / 2
-    d.hwire(MET3, PIN_EDGE + 0.25, ct_x0, ctb_y, 0.8)
-    d.hwire(MET4, ct_x0 + CT_SIDE / 2, ca_x0 + 0.25, ctb_y, 0.5)
+    d.rect(MET3, PIN_EDGE, ctb_y - 0.4, ct_x0, ctb_y + 0.4)
+    d.hwire(MET4, ct_x0 + CT_SIDE / 2, bus_x, ctb_y, 0.5)
+
+    # VFB bus on met4 between Cf and Ca
+    d.hwire(MET4, vfb_x, bus_x, vfb_y, 0.5)
+    d.vwire(MET4, bus_x, min(strap_ys + [ctb_y]), max(strap_ys + [vfb_y]), 0.5)
 
     # Cf's top plate to VO through an island of met3
     island_y = cf_y0 + CF_SIDE * 0.75
