@@ -5,7 +5,7 @@ LOCKED = $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sizing logic sim test pytest signoff blocks clean
+.PHONY: all sizing logic layout layout-png sim test pytest signoff blocks clean
 
 all: sizing logic
 
@@ -24,6 +24,21 @@ build/logic/test_ctrl.spice: rtl/test_ctrl.sv rtl/synth.ys rtl/netlist.py
 	$(PYTHON) rtl/netlist.py build/logic/test_ctrl.json $(KIT_CELLS) $@ --top test_ctrl \
 		--ports VDD VSS TE SEL EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7
 
+# DRAWN CORE
+# LVS refuses ideal capacitors, so the receptor and bias schematics are compared without their
+# estimated wire loads. The script runs every time: it takes a second, and a planted fault patches it.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/receptor.sp build/layout/bias.sp
+	$(PYTHON) layout/core.py --out build/gds
+
+build/layout/%.sp: spice/%.sp
+	mkdir -p build/layout
+	sed '/[$$] estimated/d' $< > $@
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
+
 # TYPICAL RUN OF THE COLUMN
 # A row missed at tt makes signoff sim exit 1. The plot still needs every run, and fails without one.
 sim: logic
@@ -36,7 +51,7 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

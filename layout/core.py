@@ -831,8 +831,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--test", action="store_true", help="write the device test cell only")
-    parser.add_argument("--bias", action="store_true", help="write the bias cell only")
-    parser.add_argument("--receptor", action="store_true", help="write one receptor cell only")
     args = parser.parse_args()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     out = Path(args.out)
@@ -840,21 +838,6 @@ def main():
     if args.test:
         device_test(library)
         library.write_gds(out / "devtest.gds")
-        return
-    if args.bias:
-        cell, height = bias_cell(library)
-        top = Drawing(library, "btest")
-        top.place(cell, 0, 0)
-        rails(top, height, label=True)
-        library.write_gds(out / "btest.gds")
-        return
-    if args.receptor:
-        cell, height, pins = receptor(library)
-        top = Drawing(library, "rtest")
-        top.place(cell, 0, 0)
-        edge_pins(top, pins, 0)
-        rails(top, height, label=True)
-        library.write_gds(out / "rtest.gds")
         return
     top, pitch, height = core(library)
     library.write_gds(out / "core.gds")

@@ -1,52 +1,0 @@
-.subckt btest VDD VSS VS VB VC TE VNS
-
-* SHARED DIODE
-* eight units of the receptor's Mp, one drawn in each receptor cell, so each Mp mirrors the column's
-* mean. Low Vt keeps VS 150 mV above PD at 8 x 120 nA in ss_cold.
-
-* AMPLIFIER FLOOR
-* Three sinks on the pA reference draw about 160 pA through Mb at tt, so each amplifier runs at
-* 120 pA or more in the dark and about 180 pA with 10 pA on every receptor.
-xmfloor1 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmfloor2 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmfloor3 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* BIAS FILTER
-* series pair, L 3.2 times the replica's at equal width, so Isat is 0.31 of Ib0 (94 fA, 1.8 pS).
-* With Cb/Cf = 18.5 that makes tau_f about 14 times tau_a on Cb alone.
-xmf1 VB GF MIDF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmf2 VS GF MIDF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* gate replica referenced to VS, so the pair opens exponentially while VB is above VS, as it is
-* after power-up. Every diffusion on VB leaks into it from the well at ff_hot, so there are few.
-xmfr GF GF VS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Ib0 sink, three unit devices in series for a third of the unit current
-xmfs1 GF VNS NF1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmfs2 NF1 VNS NF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmfs3 NF2 VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* TEST BYPASS
-* long pfet shorts the filter while TE is high, so the amplifiers follow the test legs at once
-xmtb VB TEB VS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmti TEB TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtp TEB TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* HOLD CAPACITOR
-* 981 fF to VDD, so supply noise is not amplified at VB
-xcb VDD VB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* CLAMP REPLICA
-* Eight Mp units in series carry the threshold sink's current. Three units gated by VC in each
-* receptor then stop its Ib at about 1.3 nA at tt, against 5 nA planned, which leaves more headroom.
-xmc1 VC VC C1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc2 C1 VC C2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc3 C2 VC C3 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc4 C3 VC C4 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc5 C4 VC C5 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc6 C5 VC C6 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc7 C6 VC C7 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc8 C7 VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* threshold sink, short so that the 1 pA unit reference gives tens of pA
-xmi VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-
-* WIRE LOADS
-.ends btest
