@@ -1,5 +1,7 @@
 * Sulith core step bench: the drawn core alone, 20% light step on all eight receptors
 .include photodiode.sp
+* The pA reference stays a schematic at the column level and feeds the core's VNS port.
+.include ../spice/slowbias.sp
 
 .param vdd=1.8
 .param ibg=1e-11
