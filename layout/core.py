@@ -453,9 +453,11 @@ def receptor(library):
 
     # MIM CAPACITORS
     # Cf's bottom plate reaches the VFB stack; Ca sits right of it over the devices.
+    # Cf clears the VO wires below it, which would otherwise add to Cf
     cf_x1 = vfb_x - 0.655
-    cf_y1 = vfb_y + 0.25
-    cf_x0, cf_y0 = cf_x1 - CF_SIDE, cf_y1 - CF_SIDE
+    cf_y0 = max(vfb_y + 0.25 - CF_SIDE, vo_low + 0.6)
+    cf_y1 = cf_y0 + CF_SIDE
+    cf_x0 = cf_x1 - CF_SIDE
     d.mim(cf_x0, cf_y0, CF_SIDE, CF_SIDE)
     d.rect(MET3, cf_x0 - CAPM_BOTTOM, cf_y0 - CAPM_BOTTOM, vfb_x + 0.25, cf_y1 + CAPM_BOTTOM)
     d.via(vfb_x, vfb_y, MET3, MET4)
