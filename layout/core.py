@@ -737,7 +737,21 @@ def dummy_cell(library):
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
     d.well(1.8, py, RAILS["VDD"][0] + 0.3, ntap_y + 0.205)
 
-    height = ntap_y + 0.205 + WELL_ENCLOSURE + 0.7
+    # MIM units of Cf's shape, both plates on VSS
+    my = 1.2
+    units = int((RAILS["VSS"][0] - 2.5) / (CF_SIDE + 0.84))
+    for unit in range(units):
+        ux = 1.0 + unit * (CF_SIDE + 0.84)
+        d.mim(ux, my, CF_SIDE, CF_SIDE, bottom=False)
+        if unit:
+            d.rect(MET4, ux - 0.84, my, ux, my + CF_SIDE)
+    last = 1.0 + units * (CF_SIDE + 0.84) - 0.84
+    d.rect(MET3, 1.0 - CAPM_BOTTOM, my - CAPM_BOTTOM, RAILS["VSS"][0] + 0.4, my + CF_SIDE + CAPM_BOTTOM)
+    d.rect(MET4, last, my + CF_SIDE / 2 - 0.25, last + 1.5, my + CF_SIDE / 2 + 0.25)
+    d.via(last + 1.2, my + CF_SIDE / 2, MET3, MET4)
+    d.via(RAILS["VSS"][0], my + CF_SIDE / 2, MET2, MET3)
+
+    height = max(ntap_y + 0.205 + WELL_ENCLOSURE, my + CF_SIDE) + 0.7
     height = math.ceil(height / 0.2) * 0.2
     rails(d, height)
     return cell, height
