@@ -130,3 +130,42 @@ The self-cascode pA reference gives 1.1 to 1.7 pA per unit sink over the corners
 the current. From the supply ramp it reaches 95% of VNS in 20 ms at typical and 38 ms at ss_cold.
 From a dead state at ss_cold it had not restarted after 3 s (scratch deck starting with VNS at 0), because its start-up is released through
 leakage. Open: it needs a dead-state detector.
+
+Receptor schematic refused by LVS
+---------------------------------
+LVS of the first receptor cell stopped on ``cwvfb`` and ``cwvo``, because the schematic's estimated
+wire loads are ideal capacitors and can't be drawn (LVS of a receptor test cell). Fix: ``make layout``
+writes copies of ``spice/receptor.sp`` and ``spice/bias.sp`` without the lines marked as estimated
+into ``build/layout/``, and the core's configuration compares against those.
+
+Implants of stacked strips too close
+------------------------------------
+Mad's four strips at a pitch of 0.8 um each had their own psdm, which left 0.13 um between them
+against 0.38 um (psdm.1, KLayout DRC of the receptor cell). The clamp replica's strips in the bias
+cell had the same fault. Fix: one psdm covers each stack.
+
+Mad's well too far from its tap
+-------------------------------
+With a single n-tap at the left end of the well on VO, the right end of Mad's 18 um gates lay more
+than 15 um from it (LU.3, Magic DRC of the receptor cell). Fix: a second tap at the right end, joined
+to VO on met1.
+
+Gate contact next to a contact strap
+------------------------------------
+On an L=0.5 um gate the contact pad's li came 0.145 um from the li over the source contacts when
+both ran to the same side (li.3, DRC of the bias cell). Fix: the pad of the test inverter's nfet is
+shifted 0.1 um towards its drain, whose strap runs the other way.
+
+Ca units joined across their gaps
+---------------------------------
+Straps running from the VFB bus across the 0.84 um gaps between Ca units left met4 notches next to
+the large top plates (met4.5a, Magic DRC of the receptor cell drawn with thirteen 5 um units). Fix:
+each unit after the first in a row is joined to its left neighbour by met4 over the whole gap.
+
+Extracted VO to VFB capacitance over budget
+-------------------------------------------
+Magic extracts 5.5 fF between VO and VFB in each receptor beside Cf's 53 fF, 10% of Cf against the
+2% that the architecture allows, and the core_step gain at 10 pA falls from 0.324 V per e-fold on the
+schematic to 0.290 on the layout (core_step at tt, both in ``signoff sim``). A lone 5 x 5 um MIM
+carries 2.4 fF of this fringe between its own plates (extraction of the device test cell), and moving
+Cf clear of the VO wires below it took off only 0.15 fF. Open: Cf must count it or be shielded.
