@@ -16,12 +16,11 @@ MP_UNITS = 6
 ML = (2.0, 8.0)
 ML_UNITS = 3
 MAD = (0.42, 18.0)
-MAD_UNITS = 4                # in series, half on each side of MID
+MAD_UNITS = 4                # in series, two on each side of MID
 MAR = (0.42, 2.0)
 MAS = (0.42, 8.0)
 MW = (0.42, 8.0)
-MAD_VFB_WELL = "VO"          # well of the VFB-end device of Mad
-CF_SIDE = 5.0               # Cf is one unit
+CF_SIDE = 5.0                # Cf is one unit
 CA_SIDE, CA_UNITS = 18.3, 1  # Ca becomes units of Cf's side once the schematic has them
 CT_SIDE = 2.0
 
@@ -318,7 +317,7 @@ def receptor(library):
     d.hwire(MET1, PIN_EDGE + 0.1, mfb[0], pd_bus, 0.2)
 
     # Mas gate to VNS, Mfb drain to VS
-    to_rail(d, "VNS", mas_gates[0][0], mas_gates[0][1] - 0.0)
+    to_rail(d, "VNS", mas_gates[0][0], mas_gates[0][1])
     vs_y = 4.6
     d.vwire(LI, mfb[1], top_n - 0.1, vs_y, 0.17)
     to_rail(d, "VS", mfb[1], vs_y)
@@ -650,12 +649,12 @@ def bias_cell(library):
         gx0 = 1.0 + SD + column * (MC[1] + GAP)
         rows = [row for row, units in enumerate(strips) if len(units) > column]
         d.rect(POLY, gx0, cy0, gx0 + MC[1], cy0 + rows[-1] * pitch + MC[0])
+    # the chain turns at alternate ends, so its inner nodes are strapped right, then left
     half = MC[0] / 2
     for row in range(len(strips) - 1):
         side = -1 if row % 2 == 0 else 0
         x_side = contacts[row][side]
         d.vwire(LI, x_side, cy0 + row * pitch + half, cy0 + (row + 1) * pitch + half, 0.17)
-    # the chain runs right on even strips and left on odd ones, so strips alternate direction
     pad_y = pads[0][1]
     d.vwire(LI, contacts[0][0], cy0 + half, pad_y, 0.17)
     d.hwire(LI, contacts[0][0], pads[0][0], pad_y, 0.17)
@@ -843,7 +842,23 @@ def device_test(library):
     return top
 
 
+def check_parameters():
+    """Stop on sizes that the drawing cannot follow without changes to its code."""
+    problems = []
+    if MAD_UNITS != 4:
+        problems.append("Mad is drawn as four series halves, one to a strip")
+    if not MAD[0] == MAR[0] == MW[0]:
+        problems.append("Mad, its replica and Mw are drawn at one width")
+    if not MF[0] == MFR[0] == MTB[0]:
+        problems.append("the filter pair, its replica and the bypass are drawn at one width")
+    if MB_UNITS != RECEPTORS:
+        problems.append("one Mb unit is drawn in each receptor cell")
+    if problems:
+        raise SystemExit("layout/core.py: " + "; ".join(problems))
+
+
 def main():
+    check_parameters()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--test", action="store_true", help="write the device test cell only")
