@@ -26,8 +26,9 @@ placed eight times.
   ``CA_SIDE`` on one VSS plate, and every unit has its own met4 link to the VFB bus or to its left
   neighbour, so a unit that loses its link shows up in LVS. Cf is one square of ``CF_SIDE``, and Ct a
   square of ``CT_SIDE``.
-- Mad and its replica sit in one well on VO (``MAD_VFB_WELL`` names the well of the VFB-end device).
-  The filter pair, its replica and the bypass sit in one well on ``FILTER_WELL``. Mp, Ml and Mb share
+- Mad and its replica sit in one well on VO. With ``MAD_VFB_WELL = "VFB"`` the strip of xmad4 and
+  xmw1 moves into its own well on VFB, 1.3 um higher. The filter pair, its replica and the bypass sit
+  in one well on ``FILTER_WELL`` (VDD or VS). Mp, Ml and Mb share
   the receptor's VDD well, and the clamp replica and the test inverter's pfet share the bias cell's.
 - Each dummy row holds three nfets and six Mp units with every terminal on its supply, and four
   MIM units of Cf's shape with both plates on VSS. LVS drops them as shorted devices.
@@ -76,7 +77,9 @@ Every size and count at the top of ``layout/core.py`` is copied from ``spice/rec
 ``spice/bias.sp`` and must follow them. The drawing derives its positions from them, but a few
 assumptions hold only for the present netlists: Mad is exactly four series halves at one per strip,
 Cf is one unit, the Mfloor units are drawn as two fingers each and Mi as eight, and the clamp replica
-runs three units to a strip. The Ca units are laid out in as many columns as fit the cell width (three
+runs three units to a strip. The script stops with a message when a change breaks one of these.
+Both well options (the VFB-end strip on VFB, the filter well on VS) pass DRC and LVS against a scratch
+copy of the netlists with those bulks changed. The Ca units are laid out in as many columns as fit the cell width (three
 for 5 um units), and the cell grows in height to hold them.
 
 Results

@@ -20,6 +20,7 @@ MAD_UNITS = 4                # in series, two on each side of MID
 MAR = (0.42, 2.0)
 MAS = (0.42, 8.0)
 MW = (0.42, 8.0)
+MAD_VFB_WELL = "VO"          # well of the VFB-end strip (xmad4 and xmw1): "VO" or "VFB"
 CF_SIDE = 5.0                # Cf is one unit
 CA_SIDE, CA_UNITS = 18.3, 1  # Ca becomes units of Cf's side once the schematic has them
 CT_SIDE = 2.0
@@ -397,6 +398,10 @@ def receptor(library):
     ya = vdd_well_top + WELL_SPACING + 0.6
     gate_x = 10.8
     y_strips = [ya + index * pitch for index in range(4)]
+    own_well = MAD_VFB_WELL == "VFB"
+    if own_well:
+        y_strips[3] = y_strips[2] + MAD[0] + 2 * WELL_ENCLOSURE + WELL_SPACING + 0.1
+    vo_top = y_strips[2 if own_well else 3] + MAD[0]
     a_items = ["c", (MAR[1], "bottom"), "c", (MAD[1], "bottom"), "c"]
     d_items = ["c", (MW[1], "top"), "c", (MAD[1], None), "c"]
     sa, ga, _ = d.strip(gate_x - strip_width(a_items[:3]), y_strips[0], MAD[0], a_items, "p")
@@ -422,20 +427,24 @@ def receptor(library):
     # VO: replica source and Mw source to the well tap, the tap to the VO spine
     tap_x = sd[0] - 0.75
     vo_low = pad_y - 0.55
-    d.tap(tap_x - 0.205, y_strips[0], tap_x + 0.205, y_strips[3] + MAD[0], "n")
+    d.tap(tap_x - 0.205, y_strips[0], tap_x + 0.205, vo_top, "n")
     d.vwire(LI, sa[1], y_strips[0] + half, vo_low, 0.17)
     d.hwire(LI, vo_x, sa[1], vo_low, 0.17)
     d.vwire(LI, tap_x, vo_low, y_strips[0] + 0.3, 0.17)
-    d.hwire(LI, tap_x, sd[0], y_strips[3] + half, 0.17)
+    if own_well:
+        d.vwire(LI, sd[0], y_strips[3] + half, y_strips[2] + half, 0.17)
+        d.hwire(LI, tap_x, sd[0], y_strips[2] + half, 0.17)
+    else:
+        d.hwire(LI, tap_x, sd[0], y_strips[3] + half, 0.17)
     d.via(vo_x, vo_low, LI, MET2)
     d.vwire(MET2, vo_x, vo_bus, vo_low, 0.2)
     d.via(vo_x, vo_bus, MET1, MET2)
     tap_r = mad_end + 0.5                                       # second tap, for latch-up spacing
-    d.tap(tap_r - 0.205, y_strips[0], tap_r + 0.205, y_strips[3] + MAD[0], "n")
+    d.tap(tap_r - 0.205, y_strips[0], tap_r + 0.205, vo_top, "n")
     d.vwire(LI, tap_r, vo_low, y_strips[0] + 0.3, 0.17)
     d.via(tap_r, vo_low, LI, MET1)
     d.hwire(MET1, vo_x, tap_r, vo_low, 0.2)
-    d.well(tap_x - 0.205, y_strips[0], tap_r + 0.205, y_strips[3] + MAD[0])
+    d.well(tap_x - 0.205, y_strips[0], tap_r + 0.205, vo_top)
     d.rect(PSDM, sd[0] - SD / 2 - IMPLANT, y_strips[0] - IMPLANT, mad_end + IMPLANT, y_strips[3] + MAD[0] + IMPLANT)
 
     # VFB: Mw gate and the shared diffusion of Mad's VFB end, up to Cf's bottom plate
@@ -443,6 +452,17 @@ def receptor(library):
     d.vwire(LI, vfb_x, y_strips[3] + half, vfb_y, 0.17)
     d.hwire(LI, gd[0][0], vfb_x, vfb_y, 0.17)
     d.via(vfb_x, vfb_y, LI, MET3)
+    if own_well:
+        # the VFB-end strip in its own well, tapped at both ends
+        top = y_strips[3] + MAD[0]
+        d.tap(tap_x - 0.205, y_strips[3], tap_x + 0.205, top, "n")
+        d.vwire(LI, tap_x, y_strips[3] + half, vfb_y, 0.17)
+        d.hwire(LI, tap_x, gd[0][0], vfb_y, 0.17)
+        d.tap(tap_r - 0.205, y_strips[3], tap_r + 0.205, top, "n")
+        d.vwire(LI, tap_r, y_strips[3] + half, vfb_y, 0.17)
+        d.via(tap_r, vfb_y, LI, MET1)
+        d.hwire(MET1, vfb_x, tap_r, vfb_y, 0.2)
+        d.well(tap_x - 0.205, y_strips[3] - 0.05, tap_r + 0.205, top + 0.05)   # nwell.1 needs 0.84 um
     vfb_turn = vdd_well_top + 0.45
     d.vwire(MET2, vfb_x0, vfb_y0, vfb_turn, 0.2)
     d.via(vfb_x0, vfb_turn, MET1, MET2)
@@ -851,6 +871,8 @@ def check_parameters():
         problems.append("Mad, its replica and Mw are drawn at one width")
     if not MF[0] == MFR[0] == MTB[0]:
         problems.append("the filter pair, its replica and the bypass are drawn at one width")
+    if MAD_VFB_WELL not in ("VO", "VFB"):
+        problems.append("the VFB-end strip of Mad sits in a well on VO or on VFB")
     if MB_UNITS != RECEPTORS:
         problems.append("one Mb unit is drawn in each receptor cell")
     if problems:
