@@ -21,26 +21,30 @@ xmfloor3 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 
 * BIAS FILTER
 * series pair, L 3.2 times the replica's at equal width, so Isat is 0.31 of Ib0 (94 fA, 1.8 pS).
-* With Cb/Cf = 18.5 that makes tau_f about 14 times tau_a on Cb alone.
-xmf1 VB GF MIDF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmf2 VS GF MIDF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The pair, its replica and the bypass switch share one well on VS. A p+ diffusion on VB is then a
+* junction to VS, about 1.6 pS at ff_hot, and never a current into VB from a well on VDD.
+* One diffusion strip, VS | xmtb | VB | xmf1 | MIDF | xmf2 | VS, so VB and MIDF are drawn once each.
+xmf1 VB GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=12.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf2 VS GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=12.8 ad=0.122 as=0 pd=1.42 ps=0
 * gate replica referenced to VS, so the pair opens exponentially while VB is above VS, as it is
-* after power-up. Every diffusion on VB leaks into it from the well at ff_hot, so there are few.
-xmfr GF GF VS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* after power-up
+xmfr GF GF VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Ib0 sink, three unit devices in series for a third of the unit current
 xmfs1 GF VNS NF1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmfs2 NF1 VNS NF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmfs3 NF2 VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TEST BYPASS
-* long pfet shorts the filter while TE is high, so the amplifiers follow the test legs at once
-xmtb VB TEB VS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* long pfet shorts the filter while TE is high, so the amplifiers follow the test legs at once.
+* Its VB drain is the one of xmf1.
+xmtb VB TEB VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0 as=0.122 pd=0 ps=1.42
 xmti TEB TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp TEB TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HOLD CAPACITOR
-* 981 fF to VDD, so supply noise is not amplified at VB
-xcb VDD VB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1.38 pF to VDD, so supply noise is not amplified at VB. With the junction on VB the filter
+* conducts about 2.5 times more at ff_hot than at tt, and this size keeps tau_f near 0.3 s there.
+xcb VDD VB sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * CLAMP REPLICA
 * Eight Mp units in series carry the threshold sink's current. Three units gated by VC in each
@@ -55,6 +59,17 @@ xmc7 C6 VC C7 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xmc8 C7 VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * threshold sink, short so that the 1 pA unit reference gives tens of pA
 xmi VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+
+* DIFFUSIONS ON THE SHARED NETS
+* Perimeters as drawn here, to be read back from the extracted netlist. A p+ diffusion in the well
+* on VS conducts about 1.1 pS/um to VS at ff_hot and carries no current while VB sits on VS.
+*   VB  xmf1/xmtb drain, p+ in the well on VS                1.42 um
+*   VS  xmb1..8 drains, p+ in wells on VDD                   8 x 4.58 um
+*   VS  xmfloor1..3 drains, n+ in the substrate              3 x 16.58 um
+*   VS  xmf2 drain, xmtb and xmfr sources, p+ tied to their own well on VS
+*   VC  xmc1 drain, p+ in a well on VDD                      4.58 um
+*   VC  xmi drain, n+ in the substrate                       32.6 um
+* The receptors add their Mfb drains on VS (n+, 8 x 2.26 um) and only gates on VB and VC.
 
 * WIRE LOADS
 cwvs VS VSS 8f $ estimated, VS runs along the eight receptors
