@@ -44,7 +44,8 @@ signoff: logic
 
 # BLOCK RUNS
 # Outside CI; each writes a table into doc/blocks/, which doc/blocks.rst discusses.
-BLOCK_RUNS = doc/blocks/slow_elements.rst doc/blocks/headroom.rst doc/blocks/startup.rst
+BLOCK_RUNS = doc/blocks/slow_elements.rst doc/blocks/headroom.rst doc/blocks/startup.rst \
+	doc/blocks/filter.rst doc/blocks/slowbias_restart.rst
 NETLISTS = $(wildcard spice/*.sp) benches/photodiode.sp benches/blocks/core_rig.sp tools/corners.py
 
 blocks: $(BLOCK_RUNS)
@@ -60,6 +61,16 @@ doc/blocks/headroom.rst: benches/blocks/headroom.tpl $(NETLISTS) tools/blockrun.
 	mv $@.part $@
 
 doc/blocks/startup.rst: benches/blocks/startup.tpl $(NETLISTS) tools/blockrun.py
+	mkdir -p doc/blocks
+	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
+	mv $@.part $@
+
+doc/blocks/filter.rst: benches/blocks/filter.tpl $(NETLISTS) tools/blockrun.py
+	mkdir -p doc/blocks
+	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
+	mv $@.part $@
+
+doc/blocks/slowbias_restart.rst: benches/blocks/slowbias_restart.tpl spice/slowbias.sp tools/corners.py tools/blockrun.py
 	mkdir -p doc/blocks
 	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
 	mv $@.part $@

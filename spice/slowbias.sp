@@ -44,16 +44,19 @@ xmcopy_ptat ptat_gate VNS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=1
 xmcopy_scm scm_gate VNS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * START-UP
-* start_gate is held low by the capacitor at power-up and by the leakage of mrelease_dn in a
-* dead core. While it is low, VNS is lifted and both pfet gates are pulled down, so the core
-* starts from above its operating point. Once the core runs, msense holds start_gate at VDD
-* and the start-up carries only the off current of mrelease_dn.
-xminject VNS start_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpull_scm VSS start_gate scm_gate VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpull_ptat VSS start_gate ptat_gate VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsense start_gate ptat_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the release waits for the core
-xmrelease_dn start_gate VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold start_gate VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF
+* A dead core carries only the zero-bias current of its output diode's copies. xmdead is a copy of
+* that diode at 0.42 of its width with its gate on VSS, and the sense stack passes 1/6 of the PTAT
+* branch, so running falls while the core's current is below 2.5 times its zero-bias value, whatever
+* the corner. A running core carries 6 (ff_hot) to 970 (ss_cold) times that current. The inverter
+* then drives the injector hard, VNS is lifted above its operating point and the core settles from
+* above. Once it runs, the start-up carries only the zero-bias current of xmdead (0.6 pA at tt).
+xmsense0 sense1 ptat_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsense1 sense2 ptat_gate sense1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsense2 running ptat_gate sense2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdead running VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmstart_p start running VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmstart_n start running VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xminject VDD start VNS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 cw_vns VNS VSS 5f $ estimated wire load
 .ends slowbias

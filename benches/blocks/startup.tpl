@@ -24,7 +24,7 @@ meas tran vo_9s find v(vo0) at=9
 meas tran vo_10s find v(vo0) at=10
 meas tran vb_10s find v(xcore.vb) at=10
 meas tran vs_10s find v(xcore.vs) at=10
-meas tran vns_10s find v(xcore.vns) at=10
+meas tran vns_10s find v(vns) at=10
 meas tran supply avg i(vdd) from=9 to=10
 let drift_mv_per_s = 1e3*(vo_10s-vo_9s)
 let i_vdd_na = -1e9*supply
