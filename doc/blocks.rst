@@ -29,17 +29,26 @@ We read from this run:
 Headroom
 --------
 The core sees uniform light from 10 pA to 120 nA, and each level settles for 0.5 s. VO is also the
-Vds of Mn, ``vsd_mp`` is the Vsd of Mp and ``vsd_lim`` that of the current limiter above it.
+Vds of Mn, ``vsd_mp`` is the Vsd of Mp, ``ib`` the amplifier current in nA, ``vs_pd`` the Vds of Mfb,
+``gm_gds_mp`` the intrinsic gain of one Mp unit and ``vb_vs`` the offset of the bias filter in mV.
 
 .. include:: blocks/headroom.rst
 
 We read from this run:
 
-- The least Vds of Mn is 0.36 V (10 pA at ff_hot) and the least Vsd of Mp is 0.20 V (120 nA, the top
-  of a 20% step from 100 nA, at ss_cold), so both devices keep more than 50 mV above saturation.
-- The clamp holds the amplifier current at 1.0 to 1.4 nA from 1 nA up, over the corners.
-- At 10 pA the amplifier current is 109 pA at tt and ss_cold but only 60 pA at ff_hot, where leakage
-  into VB holds it above VS. This is why the bandwidth row misses at ff_hot.
+- VS - PD at 120 nA is 0.52 V at ss_cold (1.62 V), and more at the other corners, so Mfb stays
+  saturated with a wide margin over the 150 mV that it needs.
+- The least Vds of Mn is 0.49 V (10 pA at ff_70C_1v62) and the least Vsd of Mp 0.22 V (120 nA at
+  ss_cold), so both devices keep more than 50 mV above saturation.
+- Mp's gm/gds is 95 to 217, least at 120 nA in ss_cold, where its Vsd is least.
+- VB sits within about 1 uV of VS at every level and corner.
+- The clamp holds the amplifier current at 0.83 to 1.36 nA from 1 nA up.
+- At 10 pA the amplifier current is 0.20 nA at tt and 0.16 nA at ss_cold, but 0.87 nA at ff_hot and
+  0.65 nA at ff_70C_1v62. There the eight lvt units of Mb carry the column's 0.33 nA at a Vsg of
+  only 6 mV, below UT, where a diode-connected device carries only a fraction
+  1 - exp(-Vsd/UT) of its saturated current. Mp, saturated at the same Vsg, carries about 3.6 times
+  its share (scratch operating point of the core at ff_hot), so below 1 nA the amplifier current
+  follows the light only weakly at ff_hot.
 
 Dark start-up
 -------------
@@ -50,10 +59,48 @@ for 10 s.
 
 We read from this run:
 
-- The pA reference starts at every corner (``vns_10s`` is its running value), and VB settles onto VS
-  at tt and ss_cold. At ff_hot leakage holds VB 26 mV above VS, as in the slow-element run.
-- In the dark the amplifiers run on Ib0 alone, about 0.4 pA each, and the outputs sit 30 to 70 mV
-  above VSS at tt and ff_hot. At ss_cold VO still moves by 60 mV/s after 10 s. Test entry from the dark
-  is covered by the testmode bench, which waits 100 ms after TE.
-- The whole core draws 0.43 to 0.50 nA in the dark.
+- The pA reference starts at every corner (``vns_10s`` is its running value), and VB settles onto VS.
+- In the dark the amplifier floor sets each amplifier's current, about 0.12 to 0.14 nA at tt and
+  ss_cold, so the outputs settle at 0.32 to 0.45 V within 3 s and drift by less than 3 uV/s after
+  10 s. Before the floor the amplifiers ran on Ib0 alone, about 0.4 pA each, their output pole was
+  seconds long, and at ss_cold VO still moved by 60 mV/s after 10 s.
+- The whole core draws 1.8 nA at tt and 1.5 nA at ss_cold in the dark, and 7.7 nA at ff_hot, where
+  the low Vsg of Mb gives each amplifier about 0.9 nA (see the headroom run).
 
+Bias filter in the core
+-----------------------
+VB is lifted by about 14 mV through a 34 fF capacitor in the core at 10 pA, with every Mp gate on VB,
+and relaxes onto VS through the filter. ``tau_f_s`` is read between 0.8 and 1.6 s after the kick, and
+``offset_mv`` is VB - VS before it.
+
+.. include:: blocks/filter.rst
+
+We read from this run:
+
+- tau_f is 0.73 s at tt, 0.74 s at ss_cold and 0.32 s at ff_hot. At ff_hot the junction of
+  VB's one diffusion in the well on VS adds about 1.6 pS to the pair's 1.8 pS, and tau_f is still ten
+  times the 25 ms that tau_a must keep there.
+- The filter holds VB within 1 uV of VS at every corner before the kick.
+
+Reference start-up
+------------------
+Two copies of the pA reference run side by side for 3 s. One starts from every node at 0 V with a
+1 ms supply ramp (``t_ramp_ms``), and gives the unit sink current and the supply current at 3 s. The
+other starts with the supply up, VNS at VSS, every node of the self-cascode and PTAT pairs at VDD and
+the start-up's nodes at their running levels (``t_restart_ms``). Both times run until VNS last lies
+outside 5% of its final value; 3000 ms would mean no start. ``run_over_zero_bias`` is the running
+current of the output diode over its zero-bias current, and ``start_drop_mv`` is how far the
+detector's node (``start_end``) sits below VDD in the running reference.
+
+.. include:: blocks/slowbias_restart.rst
+
+We read from this run:
+
+- The reference restarts from a dead state in 39 ms at tt, 0.30 s at ss_cold and 14 ms at ff_hot.
+  Most of that is the detector's trip, whose node is discharged by the zero-bias current of xmdead
+  (about 50 fA at ss_cold). The injection then lasts about 70 us and lifts VNS to 0.55 V at ss_cold,
+  and the core settles from above. The start-up it replaces had not restarted after 3 s at ss_cold.
+- The unit sink carries 1.11 to 1.63 pA over the corners, and the reference draws 344 pA at tt.
+- A running core carries 6 (ff_hot) to 970 (ss_cold) times its zero-bias current, and the detector
+  trips below 2.5 times it. The margin against a false trip is least at ff_hot, where the detector's
+  node still sits within 25 mV of VDD.

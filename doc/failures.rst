@@ -130,3 +130,35 @@ The self-cascode pA reference gives 1.1 to 1.7 pA per unit sink over the corners
 the current. From the supply ramp it reaches 95% of VNS in 20 ms at typical and 38 ms at ss_cold.
 From a dead state at ss_cold it had not restarted after 3 s (scratch deck starting with VNS at 0), because its start-up is released through
 leakage. Open: it needs a dead-state detector.
+
+VB held above VS by its own junctions at ff_hot
+-----------------------------------------------
+At ff_hot VB sat 26 mV above VS at 10 pA, and the amplifier current halved (slow-element and dark
+start-up block runs). The filter pair and the bypass switch had their p+ diffusions on VB in wells on
+VDD, and each such junction injects about 63 fA into VB there, whatever the gate does. Fix: the pair,
+its replica and the bypass switch share one well on VS, and VB has a single diffusion, shared by xmf1
+and xmtb. VB now sits within 1 uV of VS at 10 pA at every corner (headroom block run), and the
+bandwidth at ff_hot rose from 239 Hz to 1.38 kHz (ac bench at ff_hot).
+
+Bias filter too fast at ff_hot in its new well
+----------------------------------------------
+With its junctions on VS the filter gained about 1.6 pS at ff_hot, and tau_f in the column fell to
+0.25 s with the Mp gates on VB (scratch copy of the bias filter block run). Fix: Cb from 22 x 22 um to
+26 x 26 um, so tau_f is 0.32 s at ff_hot and 0.73 s at tt (bias filter block run).
+
+Reference did not restart from a dead state at ss_cold
+------------------------------------------------------
+With the supply up, VNS at VSS and the self-cascode and PTAT nodes at VDD, the reference had not
+restarted after 3 s at ss_cold (restart block run). Its start-up node was held at VDD by the sense
+device and could only fall through the off current of a W=0.42 um nfet into 0.55 pF. The core alone
+climbs out of that state in seconds, because its zero-bias current at ss_cold is about 130 fA on
+10 pF of mirror gates on VNS.
+
+A first detector tried the zero-bias current of a wide nfet against a copy of the PTAT branch, with
+the injectors and pull-downs on its node (scratch copies of slowbias in the restart block run). It
+tripped, but the pull-down on the PTAT gate reached the sense device at once and released the
+injectors with VNS near 0.1 V, far below its running 0.23 V, so the core still took 2 s at ss_cold.
+Fix: the detector only watches the PTAT branch, and an inverter turns a single nfet injector on VNS
+fully on. It stays on while the sense stack recharges the detector node, so VNS is lifted past its
+operating point before the injection stops. The reference now restarts in 0.30 s at
+ss_cold, 39 ms at tt and 14 ms at ff_hot, and draws 344 pA at tt (restart block run).
