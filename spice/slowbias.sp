@@ -44,12 +44,10 @@ xmcopy_ptat ptat_gate VNS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=1
 xmcopy_scm scm_gate VNS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * START-UP
-* A dead core carries only the zero-bias current of its output diode's copies. xmdead is a copy of
-* that diode at 0.42 of its width with its gate on VSS, and the sense stack passes 1/6 of the PTAT
-* branch, so running falls while the core's current is below 2.5 times its zero-bias value, whatever
-* the corner. A running core carries 6 (ff_hot) to 970 (ss_cold) times that current. The inverter
-* then drives the injector hard, VNS is lifted above its operating point and the core settles from
-* above. Once it runs, the start-up carries only the zero-bias current of xmdead (0.6 pA at tt).
+* A dead core carries only the zero-bias current of its mirror nfets. xmdead is such an nfet at 0.42
+* of the output diode's width, against 1/6 of the PTAT branch, so running falls below 2.5 times that
+* current at every corner (a running core carries 6 to 970 times it). The injector then lifts VNS
+* past its operating point. Once the core runs, only xmdead's zero-bias current flows (0.6 pA at tt).
 xmsense0 sense1 ptat_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsense1 sense2 ptat_gate sense1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsense2 running ptat_gate sense2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
