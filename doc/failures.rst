@@ -137,8 +137,8 @@ At ff_hot VB sat 26 mV above VS at 10 pA, and the amplifier current halved (slow
 start-up block runs). The filter pair and the bypass switch had their p+ diffusions on VB in wells on
 VDD, and each such junction injects about 63 fA into VB there, whatever the gate does. Fix: the pair,
 its replica and the bypass switch share one well on VS, and VB has a single diffusion, shared by xmf1
-and xmtb. VB now sits within 1 uV of VS at 10 pA at every corner (headroom block run), and the
-bandwidth at ff_hot rose from 239 Hz to 1.38 kHz (ac bench at ff_hot).
+and xmtb. VB now sits within about 1 uV of VS at every corner (headroom block run), and the
+bandwidth at ff_hot rose from 239 Hz to 1.36 kHz (ac bench at ff_hot).
 
 Bias filter too fast at ff_hot in its new well
 ----------------------------------------------
