@@ -5,17 +5,22 @@
 xmfb VS VFB PD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * AMPLIFIER
-* gm/gds 230 at L=8 for a loop gain near 12
-xmn VO PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L=16 at half the width keeps the gate area on PD and doubles gm/gds to about 440 for the loop gain
+xmn VO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Cm with the overlap of Mn. It damps a dim receptor under the clamped bias of a bright scene.
 xmcm VO PD VO VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * six units against eight in Mb, so k=0.75; equal units because narrow pfets do not scale with W here
-xmp1 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp2 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp3 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp4 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp6 VO VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp4 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp6 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp7 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp8 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cascode on the clamp line. Mp alone held gm/gds near 200 and set the loop gain. VC sits about
+* 0.1 V below where Mp's drain must be, so a short wide device leaves Mp saturated.
+xmpc VO VC XQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CURRENT LIMIT
 * Mp units gated by the clamp replica. Below the clamp they drop a few mV in triode; they saturate
@@ -25,28 +30,44 @@ xml2 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 xml3 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ADAPTIVE ELEMENT
-* Every pfet here sits in its own well on VO. With the well on VDD the body effect left the replica
+* Every pfet here sits in one well on VO. With the well on VDD the body effect left the replica
 * unable to carry its current at the low VO of a dim scene.
 * series pair, each half two L=18 devices (the ss models fail at L=20) at the replica's width, so
-* Isat is 1/18 of the replica (about 70 fA, 1.4 pS). Every diffusion here is a diode to the well on VO,
-* worth about 1.4 pS at ff_hot, so VFB carries only one.
-xmad1 VO GAD M1 VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmad2 M1 GAD MID VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmad3 MID GAD M3 VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmad4 M3 GAD VFB VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Isat is 1/18 of the replica (about 70 fA, 1.4 pS).
+* Every p+ in this well is a junction to VO of about 1.65 pS per um of sidewall (pd minus the gate
+* edge) at ff_hot, which a falling step forward-biases. The four gates share one strip: the inner
+* nodes are uncontacted 0.42 x 0.3 um diffusions, split between the two devices (ad 0.063, pd 0.72
+* each), and only VFB is contacted.
+xmad1 VO GAD M1 VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.063 pd=1.42 ps=0.72
+xmad2 M1 GAD MID VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.063 as=0.063 pd=0.72 ps=0.72
+xmad3 MID GAD M3 VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.063 as=0.063 pd=0.72 ps=0.72
+xmad4 M3 GAD VFB VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.063 as=0.122 pd=0.72 ps=1.42
 * gate replica, holds GAD a fixed Vsg below VO; equal width because narrow pfets do not scale with W
 xmar GAD GAD VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * unit sink on the pA reference
 xmas GAD VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Weak diode for large rising steps, where the pair saturates: test entry from the dark raises every
-* photocurrent by 11 e-folds. It is drawn on the VFB diffusion of xmad4, so its drain adds no junction.
-xmw1 VFB VFB VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0 as=0.122 pd=0 ps=1.42
+* photocurrent by 11 e-folds. Its gate on VFB over the well on VO is capacitance beside Cf, so L=1
+* keeps it near 1.2 fF. The drain shares the VFB diffusion of xmad4 and carries only its gate edge.
+xmw1 VFB VFB VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.122 pd=0.42 ps=1.42
 
 * CAPACITIVE DIVIDER
-* Cf 53 fF, Ca 681 fF, Ct 9.2 fF, so 1/beta about 14 for G0 near 0.4 V per e-fold with kappa 0.82
-xcf VO VFB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xca VFB VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
-xct VFB CTB sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* One 7 um square MIM unit for Cf (about 100 fF, so tau_a stays above 25 ms at ff_hot) and 13 for
+* Ca, so 1/beta is near 14. Ct is one 2.5 um square for a 55 mV output step from 0.4 V on TSTEP.
+* Top plate first.
+xcf VO VFB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca1 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca2 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca3 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca4 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca5 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca6 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca7 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca8 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca9 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca10 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xca11 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xct VFB CTB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * WIRE LOADS
 cwvfb VFB VSS 1f $ estimated, short local net under the MIM
