@@ -51,40 +51,12 @@ meas tran before7 find v(aout) at=122m
 meas tran after7 find v(aout) at=122.5m
 
 * LOOP GAIN
-* The loop holds PD at kappa times VFB, so LG = A kappa beta = -beta dVO/dVFB. It is read just before
-* TSTEP falls, where the loop has settled.
-meas tran vo_before0 find v(vo0) at=101m
-meas tran vo_after0 find v(vo0) at=101.95m
-meas tran fb_before0 find v(xdut.xcore.xr0.vfb) at=101m
-meas tran fb_after0 find v(xdut.xcore.xr0.vfb) at=101.95m
-meas tran vo_before1 find v(vo1) at=104m
-meas tran vo_after1 find v(vo1) at=104.95m
-meas tran fb_before1 find v(xdut.xcore.xr1.vfb) at=104m
-meas tran fb_after1 find v(xdut.xcore.xr1.vfb) at=104.95m
-meas tran vo_before2 find v(vo2) at=107m
-meas tran vo_after2 find v(vo2) at=107.95m
-meas tran fb_before2 find v(xdut.xcore.xr2.vfb) at=107m
-meas tran fb_after2 find v(xdut.xcore.xr2.vfb) at=107.95m
-meas tran vo_before3 find v(vo3) at=110m
-meas tran vo_after3 find v(vo3) at=110.95m
-meas tran fb_before3 find v(xdut.xcore.xr3.vfb) at=110m
-meas tran fb_after3 find v(xdut.xcore.xr3.vfb) at=110.95m
-meas tran vo_before4 find v(vo4) at=113m
-meas tran vo_after4 find v(vo4) at=113.95m
-meas tran fb_before4 find v(xdut.xcore.xr4.vfb) at=113m
-meas tran fb_after4 find v(xdut.xcore.xr4.vfb) at=113.95m
-meas tran vo_before5 find v(vo5) at=116m
-meas tran vo_after5 find v(vo5) at=116.95m
-meas tran fb_before5 find v(xdut.xcore.xr5.vfb) at=116m
-meas tran fb_after5 find v(xdut.xcore.xr5.vfb) at=116.95m
-meas tran vo_before6 find v(vo6) at=119m
-meas tran vo_after6 find v(vo6) at=119.95m
-meas tran fb_before6 find v(xdut.xcore.xr6.vfb) at=119m
-meas tran fb_after6 find v(xdut.xcore.xr6.vfb) at=119.95m
-meas tran vo_before7 find v(vo7) at=122m
-meas tran vo_after7 find v(vo7) at=122.95m
-meas tran fb_before7 find v(xdut.xcore.xr7.vfb) at=122m
-meas tran fb_after7 find v(xdut.xcore.xr7.vfb) at=122.95m
+* The loop holds PD at kappa times VFB, so LG = A kappa beta = -beta dVO/dVFB. It is read on receptor
+* 0, which TE selects without a SEL edge, just before TSTEP falls, where the loop has settled.
+meas tran vo_before find v(vo0) at=101m
+meas tran vo_after find v(vo0) at=101.95m
+meas tran fb_before find v(xdut.xcore.xr0.vfb) at=101m
+meas tran fb_after find v(xdut.xcore.xr0.vfb) at=101.95m
 
 let step_error_pct = 100*abs((after0-before0)/(-ctcf*swing)-1)
 print step_error_pct
@@ -102,21 +74,7 @@ let step_error_pct = 100*abs((after6-before6)/(-ctcf*swing)-1)
 print step_error_pct
 let step_error_pct = 100*abs((after7-before7)/(-ctcf*swing)-1)
 print step_error_pct
-let loop_gain = -beta*(vo_after0-vo_before0)/(fb_after0-fb_before0)
-print loop_gain
-let loop_gain = -beta*(vo_after1-vo_before1)/(fb_after1-fb_before1)
-print loop_gain
-let loop_gain = -beta*(vo_after2-vo_before2)/(fb_after2-fb_before2)
-print loop_gain
-let loop_gain = -beta*(vo_after3-vo_before3)/(fb_after3-fb_before3)
-print loop_gain
-let loop_gain = -beta*(vo_after4-vo_before4)/(fb_after4-fb_before4)
-print loop_gain
-let loop_gain = -beta*(vo_after5-vo_before5)/(fb_after5-fb_before5)
-print loop_gain
-let loop_gain = -beta*(vo_after6-vo_before6)/(fb_after6-fb_before6)
-print loop_gain
-let loop_gain = -beta*(vo_after7-vo_before7)/(fb_after7-fb_before7)
+let loop_gain = -beta*(vo_after-vo_before)/(fb_after-fb_before)
 print loop_gain
 .endc
 .end

@@ -130,3 +130,38 @@ The self-cascode pA reference gives 1.1 to 1.7 pA per unit sink over the corners
 the current. From the supply ramp it reaches 95% of VNS in 20 ms at typical and 38 ms at ss_cold.
 From a dead state at ss_cold it had not restarted after 3 s (scratch deck starting with VNS at 0), because its start-up is released through
 leakage. Open: it needs a dead-state detector.
+
+Test step settled too slowly with the larger Cf
+-----------------------------------------------
+With Cf and Ca grown to 7 um MIM units, the test step read 16.5% low at tt (testmode bench). The
+waveform showed VO still 3.6 mV short of its final value 0.5 ms after the edge, with a time constant
+of about 0.18 ms, while the settled step was only 9.6% low. The selected VO carries the mux output
+(about 50 fF) besides Cf in series with Ca, so the loop's slow pole C_VO nUT/(Ib kappa beta) moved
+out. Fix: ten Mp units (k = 1.25) and four floor sinks raise Ib in test mode, and Ca at eleven units
+raises beta. The step now reads 4.7% low at tt and 8.1% at ss_cold (testmode bench).
+
+Loop gain held by Mp
+--------------------
+Mn at W=0.5, L=16 doubled its own gm/gds to about 455, but the loop gain only rose to about 10 at tt
+(testmode waveforms, settled values), because Mp at L=4 has a gm/gds near 200 and then set A near
+170 (operating point of the core at 100 pA, tt). Fix: a pfet_01v8 cascode (W=4, L=0.5) between Mp and
+VO, gated by VC. Mp keeps 120 to 130 mV of Vsd below the clamp, and A is 380 to 440 over the corners
+at 100 pA (same operating point). At the clamp Mp is in triode and the limiter sets the current, so
+the cascode costs no headroom there.
+
+Dim receptor rang at ff_hot with half the Miller capacitor
+----------------------------------------------------------
+With Cm halved (W=2) to keep A Cm as before, a 10 pA receptor at ff_hot overshot 27.5%, with a peak
+0.5 ms after the step (step bench at ff_hot). At high A the worst damping tends to
+sqrt(Cm/(kappa beta Cp)), which does not depend on A. Fix: Cm back at W=4; the overshoot there is 20%.
+
+Adaptation four times faster on falling steps
+---------------------------------------------
+The block run now steps VO by 70 mV both ways. At tt tau_a is about 106 ms rising but 25 ms falling,
+and at ff_hot 41 ms and 13.5 ms (slow-element block run). The well and the gates of Mad both follow
+VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)): it saturates when VO rises and grows
+exponentially when VO falls. At ff_hot the VFB diffusion in the well on VO adds about 2.8 pS when
+forward-biased; a scratch copy without its sidewall still gave 21 ms falling. Moving xmad4 into a well
+on VFB gave 23 ms, but puts about 20 fF of gate over that well between GAD and VFB, which reaches Cf
+through GAD. Open: no sizing of this element meets 25 ms falling at ff_hot and the 30 to 120 ms window
+at tt in both directions.

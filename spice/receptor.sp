@@ -9,7 +9,8 @@ xmfb VS VFB PD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 
 xmn VO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Cm with the overlap of Mn. It damps a dim receptor under the clamped bias of a bright scene.
 xmcm VO PD VO VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* six units against eight in Mb, so k=0.75; equal units because narrow pfets do not scale with W here
+* ten units against eight in Mb, so k=1.25 for the loop's speed with the test mux on VO; equal units
+* because narrow pfets do not scale with W here
 xmp1 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,9 +21,9 @@ xmp7 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 xmp8 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp9 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp10 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cascode on the clamp line. Mp alone held gm/gds near 200 and set the loop gain. VC sits about
-* 0.1 V below where Mp's drain must be, so a short wide device leaves Mp saturated.
-xmpc VO VC XQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cascode on the clamp line, because Mp alone has a gm/gds near 200 and held the loop gain near 10.
+* Short and wide, so Mp keeps 120 to 130 mV of Vsd below the clamp.
+xmpc VO VC XQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CURRENT LIMIT
 * Mp units gated by the clamp replica. Below the clamp they drop a few mV in triode; they saturate
@@ -54,9 +55,9 @@ xmas GAD VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.4
 xmw1 VFB VFB VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.122 pd=0.42 ps=1.42
 
 * CAPACITIVE DIVIDER
-* One 7 um square MIM unit for Cf (about 100 fF, so tau_a stays above 25 ms at ff_hot) and 13 for
-* Ca, so 1/beta is near 14. Ct is one 2.5 um square for a 55 mV output step from 0.4 V on TSTEP.
-* Top plate first.
+* One 7 um square MIM unit for Cf (about 100 fF, against the junction on VFB at ff_hot) and eleven
+* for Ca, so 1/beta is near 12. Ct is one 2.5 um square, a 55 mV output step from 0.4 V on TSTEP.
+* The thirteen units fit a 4 x 4 grid at 8.5 um pitch. Top plate first.
 xcf VO VFB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xca1 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xca2 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
