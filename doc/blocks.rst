@@ -8,21 +8,27 @@ figures are from the schematic with the kit's models in ngspice. Two more block 
 
 Slow elements
 -------------
-VO (for Mad) or VS (for the bias filter) is held by a source and stepped by 10 mV. VFB or VB then
-relaxes through the element onto its capacitors, and the conductance is that capacitance over the time
-constant. tau_a is Cf over the conductance, the adaptation time constant inside the loop. tau_f is
-taken on Cb alone; in the column the Mp gates add to it.
+VO is held by a source and stepped by 70 mV, up on one receptor and down on another, and VFB then
+relaxes through Mad onto Cf, Ca and Ct in parallel. The falling step puts VFB above VO, which
+forward-biases the VFB diffusion in the well on VO. For each direction the run takes the chord
+conductance over the first e-fold of the relaxation (``g_rise_ps``, ``g_fall_ps``), and tau_a is Cf
+over that conductance, the adaptation time constant inside the loop. For the bias filter VS is held
+by a source and stepped by 10 mV, and tau_f is taken on Cb alone; in the column the Mp gates add to it.
 
 .. include:: blocks/slow_elements.rst
 
 We read from this run:
 
-- Both elements agree within 2.2% between gmin 1e-16 and 1e-18, so the simulations' gmin of 1e-16
-  does not set them.
-- tau_a is 33 ms at tt and 23 ms at ss_cold, inside the 30 to 120 ms budget at tt only. At ff_hot it
-  is 12 ms, because the diffusions of the element are diodes to its well on VO and conduct about
-  1.4 pS each at zero bias there.
-- tau_f is 0.45 to 0.55 s on Cb alone, about 14 times tau_a at tt.
+- Mad agrees within 0.1% and the filter within 3% between gmin 1e-16 and 1e-18, so the
+  simulations' gmin of 1e-16 does not set them.
+- Rising, tau_a is 106 ms at tt, 76 ms at ss_cold and 41 ms at ff_hot. Falling, it is 25,
+  20 and 13.5 ms, so the falling direction misses the 25 ms budget at ff_hot and the 30 ms floor at
+  tt. The well and the gates of Mad both follow VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)),
+  which saturates on a rising step and grows exponentially on a falling one.
+- At ff_hot the forward-biased VFB diffusion adds about 2.8 pS to the falling conductance. A copy of
+  the element without its sidewall still gave 21 ms falling at ff_hot (scratch copy of this run).
+- tau_f is 0.45 to 0.55 s on Cb alone. With Cf doubled that is only 4 to 13 times the rising tau_a,
+  against the ten times that the plan asks for.
 - At ff_hot junction leakage into VB holds it 27 mV above VS (``f0``), where the filter already opens
   exponentially, so its figure there is not a small-signal conductance.
 

@@ -165,3 +165,11 @@ forward-biased; a scratch copy without its sidewall still gave 21 ms falling. Mo
 on VFB gave 23 ms, but puts about 20 fF of gate over that well between GAD and VFB, which reaches Cf
 through GAD. Open: no sizing of this element meets 25 ms falling at ff_hot and the 30 to 120 ms window
 at tt in both directions.
+
+Test mode skipped two receptors
+-------------------------------
+At tt the receptor that moved at each test step was 0, 1, 2, 3, 3, 3, 4, 5 instead of 0 to 7 (scratch
+copy of the testmode bench writing all eight outputs). The selection stayed on receptor 3 after
+the SEL edges at 112 and 115 ms, so receptors 6 and 7 were never stepped and the test step row read
+receptor 3 three times. The row judges AOUT only, so it does not show this. The loop gain is therefore read on
+receptor 0, which TE selects. Open, cause not investigated.
