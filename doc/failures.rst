@@ -138,22 +138,30 @@ waveform showed VO still 3.6 mV short of its final value 0.5 ms after the edge, 
 of about 0.18 ms, while the settled step was only 9.6% low. The selected VO carries the mux output
 (about 50 fF) besides Cf in series with Ca, so the loop's slow pole C_VO nUT/(Ib kappa beta) moved
 out. Fix: ten Mp units (k = 1.25) and four floor sinks raise Ib in test mode, and Ca at eleven units
-raises beta. The step now reads 4.7% low at tt and 8.1% at ss_cold (testmode bench).
+raises beta. The step now reads 4.7% low at tt, 7.9% at ss_cold and 8.5% at ff_hot (testmode bench).
 
 Loop gain held by Mp
 --------------------
 Mn at W=0.5, L=16 doubled its own gm/gds to about 455, but the loop gain only rose to about 10 at tt
 (testmode waveforms, settled values), because Mp at L=4 has a gm/gds near 200 and then set A near
-170 (operating point of the core at 100 pA, tt). Fix: a pfet_01v8 cascode (W=4, L=0.5) between Mp and
-VO, gated by VC. Mp keeps 120 to 130 mV of Vsd below the clamp, and A is 380 to 440 over the corners
-at 100 pA (same operating point). At the clamp Mp is in triode and the limiter sets the current, so
-the cascode costs no headroom there.
+170 (operating point of the core at 100 pA, tt). Fix: a pfet_01v8 cascode (W=2, L=0.5) between Mp and
+VO, gated by VC. Mp keeps 100 to 115 mV of Vsd below the clamp, A is 390 to 450 over the corners
+at 100 pA (same operating point), and the testmode bench reads a loop gain of 30 at every corner. At
+the clamp Mp is in triode and the limiter sets the current, so the cascode costs no headroom there.
 
 Dim receptor rang at ff_hot with half the Miller capacitor
 ----------------------------------------------------------
 With Cm halved (W=2) to keep A Cm as before, a 10 pA receptor at ff_hot overshot 27.5%, with a peak
 0.5 ms after the step (step bench at ff_hot). At high A the worst damping tends to
 sqrt(Cm/(kappa beta Cp)), which does not depend on A. Fix: Cm back at W=4; the overshoot there is 20%.
+
+Noise bench lost its operating point at ff_hot
+----------------------------------------------
+With ten Mp units behind a W=4 cascode the noise bench read 486 times the shot noise at ff_hot. The
+operating point that ``.noise`` computes after ``.ac`` failed gmin and source stepping there and fell
+back to a transient operating point, which was not the circuit's (the ``.ac`` before it converged).
+Nine units, or ten behind a W=2 cascode, converge and read 1.41 (copies of that run). Fix: the
+cascode is W=2. The bench's second operating point stays fragile at ff_hot.
 
 Adaptation four times faster on falling steps
 ---------------------------------------------

@@ -13,8 +13,8 @@ xmb7 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xmb8 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AMPLIFIER FLOOR
-* Four sinks on the pA reference draw about 210 pA through Mb at tt, so each amplifier runs at
-* about 370 pA with 10 pA on every receptor, for the loop's speed with the larger Cf.
+* Four sinks on the pA reference draw about 175 pA through Mb at tt, so each amplifier runs at
+* about 320 pA with 10 pA on every receptor, for the loop's speed with the larger Cf.
 xmfloor1 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmfloor2 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmfloor3 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

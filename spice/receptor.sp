@@ -22,7 +22,7 @@ xmp8 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 xmp9 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp10 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Cascode on the clamp line, because Mp alone has a gm/gds near 200 and held the loop gain near 10.
-* Short and wide, so Mp keeps 120 to 130 mV of Vsd below the clamp.
+* Short, so Mp keeps 100 to 115 mV of Vsd below the clamp.
 xmpc VO VC XQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CURRENT LIMIT
