@@ -171,8 +171,11 @@ VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)): it saturates when VO rises a
 exponentially when VO falls. At ff_hot the VFB diffusion in the well on VO adds about 2.8 pS when
 forward-biased; a scratch copy without its sidewall still gave 21 ms falling. Moving xmad4 into a well
 on VFB gave 23 ms, but puts about 20 fF of gate over that well between GAD and VFB, which reaches Cf
-through GAD. Open: no sizing of this element meets 25 ms falling at ff_hot and the 30 to 120 ms window
-at tt in both directions.
+through GAD. With the whole stack in one well on its midpoint MID, each end sees only half the step,
+and a scratch copy of the run gave 106 and 35 ms at tt and 48 and 26 ms at ff_hot. That well would
+float on a node that carries femtoamperes, and the kit's only model of a well to substrate junction
+(ps2dn) leaks about 0.1 pA per um2 at ff and 70 C, so it was not kept. Open: no sizing of this
+element meets 25 ms falling at ff_hot and the 30 to 120 ms window at tt in both directions.
 
 Test mode skipped two receptors
 -------------------------------
