@@ -177,10 +177,11 @@ float on a node that carries femtoamperes, and the kit's only model of a well to
 (ps2dn) leaks about 0.1 pA per um2 at ff and 70 C, so it was not kept. Open: no sizing of this
 element meets 25 ms falling at ff_hot and the 30 to 120 ms window at tt in both directions.
 
-Test mode skipped two receptors
--------------------------------
-At tt the receptor that moved at each test step was 0, 1, 2, 3, 3, 3, 4, 5 instead of 0 to 7 (scratch
-copy of the testmode bench writing all eight outputs). The selection stayed on receptor 3 after
-the SEL edges at 112 and 115 ms, so receptors 6 and 7 were never stepped and the test step row read
-receptor 3 three times. The row judges AOUT only, so it does not show this. The loop gain is therefore read on
-receptor 0, which TE selects. Open, cause not investigated.
+Test mode selected the wrong receptors
+--------------------------------------
+The receptor that moved at each of the eight test steps was 0, 1, 2, 3, 3, 3, 4, 5 at tt and 0, 2, 4,
+6, 0, 2, 4, 6 at ff_hot, and 0 to 7 only at ss_cold (scratch copies of the testmode bench writing all
+eight outputs). At tt two SEL edges did not advance the selection, and at ff_hot every edge advanced
+it by two. The test step row judges AOUT only, so it does not show this, and at tt and ff_hot some
+receptors were never tested. The loop gain is therefore read on receptor 0, which TE selects. Open,
+cause not investigated.
