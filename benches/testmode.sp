@@ -26,8 +26,10 @@ vte TEDRV 0 pwl(0 0 1m 0 1.000001m {vdd})
 vtstep TSTEPDRV 0 pwl(0 0 101m 0 101.0001m {tstep} 102m {tstep} 102.0001m 0 104m 0 104.0001m {tstep} 105m {tstep} 105.0001m 0 107m 0 107.0001m {tstep} 108m {tstep} 108.0001m 0 110m 0 110.0001m {tstep} 111m {tstep} 111.0001m 0 113m 0 113.0001m {tstep} 114m {tstep} 114.0001m 0 116m 0 116.0001m {tstep} 117m {tstep} 117.0001m 0 119m 0 119.0001m {tstep} 120m {tstep} 120.0001m 0 122m 0 122.0001m {tstep} 123m {tstep} 123.0001m 0)
 vsel SELDRV 0 pwl(0 0 103m 0 103.000001m {vdd} 103.00005m {vdd} 103.000051m 0 106m 0 106.000001m {vdd} 106.00005m {vdd} 106.000051m 0 109m 0 109.000001m {vdd} 109.00005m {vdd} 109.000051m 0 112m 0 112.000001m {vdd} 112.00005m {vdd} 112.000051m 0 115m 0 115.000001m {vdd} 115.00005m {vdd} 115.000051m 0 118m 0 118.000001m {vdd} 118.00005m {vdd} 118.000051m 0 121m 0 121.000001m {vdd} 121.00005m {vdd} 121.000051m 0 124m 0 124.000001m {vdd} 124.00005m {vdd} 124.000051m 0)
 
-* Ct over Cf of the drawn capacitors at this corner, both MIM, so the area offset dw counts
-.csparam ctcf={pow(2+sw_cap_mim_dw*1e6, 2)/pow(5+sw_cap_mim_dw*1e6, 2)}
+* Ct over Cf of the drawn capacitors at this corner, both MIM units, so the area offset dw counts.
+* beta is Cf over the whole capacitance on VFB, MIM only.
+.csparam ctcf={pow(2.5+sw_cap_mim_dw*1e6, 2)/pow(7+sw_cap_mim_dw*1e6, 2)}
+.csparam beta={pow(7+sw_cap_mim_dw*1e6, 2)/(12*pow(7+sw_cap_mim_dw*1e6, 2)+pow(2.5+sw_cap_mim_dw*1e6, 2))}
 .csparam swing={tstep}
 .control
 tran 10u 125m 0 50u
@@ -47,6 +49,15 @@ meas tran before6 find v(aout) at=119m
 meas tran after6 find v(aout) at=119.5m
 meas tran before7 find v(aout) at=122m
 meas tran after7 find v(aout) at=122.5m
+
+* LOOP GAIN
+* The loop holds PD at kappa times VFB, so LG = A kappa beta = -beta dVO/dVFB. It is read on receptor
+* 0, which TE selects without a SEL edge, just before TSTEP falls, where the loop has settled.
+meas tran vo_before find v(vo0) at=101m
+meas tran vo_after find v(vo0) at=101.95m
+meas tran fb_before find v(xdut.xcore.xr0.vfb) at=101m
+meas tran fb_after find v(xdut.xcore.xr0.vfb) at=101.95m
+
 let step_error_pct = 100*abs((after0-before0)/(-ctcf*swing)-1)
 print step_error_pct
 let step_error_pct = 100*abs((after1-before1)/(-ctcf*swing)-1)
@@ -63,5 +74,7 @@ let step_error_pct = 100*abs((after6-before6)/(-ctcf*swing)-1)
 print step_error_pct
 let step_error_pct = 100*abs((after7-before7)/(-ctcf*swing)-1)
 print step_error_pct
+let loop_gain = -beta*(vo_after-vo_before)/(fb_after-fb_before)
+print loop_gain
 .endc
 .end

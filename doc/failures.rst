@@ -201,3 +201,58 @@ Fix: the detector only watches the PTAT branch, and an inverter turns a single n
 fully on. It stays on while the sense stack recharges the detector node, so VNS is lifted past its
 operating point before the injection stops. The reference now restarts in 0.30 s at
 ss_cold, 39 ms at tt and 14 ms at ff_hot, and draws 344 pA at tt (restart block run).
+
+Test step settled too slowly with the larger Cf
+-----------------------------------------------
+With Cf and Ca grown to 7 um MIM units, the test step read 16.5% low at tt (testmode bench). The
+waveform showed VO still 3.6 mV short of its final value 0.5 ms after the edge, with a time constant
+of about 0.18 ms, while the settled step was only 9.6% low. The selected VO carries the mux output
+(about 50 fF) besides Cf in series with Ca, so the loop's slow pole C_VO nUT/(Ib kappa beta) moved
+out. Fix: ten Mp units (k = 1.25) and four floor sinks raise Ib in test mode, and Ca at eleven units
+raises beta. The step now reads 4.7% low at tt, 7.9% at ss_cold and 8.5% at ff_hot (testmode bench).
+
+Loop gain held by Mp
+--------------------
+Mn at W=0.5, L=16 doubled its own gm/gds to about 455, but the loop gain only rose to about 10 at tt
+(testmode waveforms, settled values), because Mp at L=4 has a gm/gds near 200 and then set A near
+170 (operating point of the core at 100 pA, tt). Fix: a pfet_01v8 cascode (W=2, L=0.5) between Mp and
+VO, gated by VC. Mp keeps 100 to 115 mV of Vsd below the clamp, A is 390 to 450 over the corners
+at 100 pA (same operating point), and the testmode bench reads a loop gain of 30 at every corner. At
+the clamp Mp is in triode and the limiter sets the current, so the cascode costs no headroom there.
+
+Dim receptor rang at ff_hot with half the Miller capacitor
+----------------------------------------------------------
+With Cm halved (W=2) to keep A Cm as before, a 10 pA receptor at ff_hot overshot 27.5%, with a peak
+0.5 ms after the step (step bench at ff_hot). At high A the worst damping tends to
+sqrt(Cm/(kappa beta Cp)), which does not depend on A. Fix: Cm back at W=4; the overshoot there is 20%.
+
+Noise bench lost its operating point at ff_hot
+----------------------------------------------
+With ten Mp units behind a W=4 cascode the noise bench read 486 times the shot noise at ff_hot. The
+operating point that ``.noise`` computes after ``.ac`` failed gmin and source stepping there and fell
+back to a transient operating point, which was not the circuit's (the ``.ac`` before it converged).
+Nine units, or ten behind a W=2 cascode, converge and read 1.41 (copies of that run). Fix: the
+cascode is W=2. The bench's second operating point stays fragile at ff_hot.
+
+Adaptation four times faster on falling steps
+---------------------------------------------
+The block run now steps VO by 70 mV both ways. At tt tau_a is about 106 ms rising but 25 ms falling,
+and at ff_hot 41 ms and 13.5 ms (slow-element block run). The well and the gates of Mad both follow
+VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)): it saturates when VO rises and grows
+exponentially when VO falls. At ff_hot the VFB diffusion in the well on VO adds about 2.8 pS when
+forward-biased; a scratch copy without its sidewall still gave 21 ms falling. Moving xmad4 into a well
+on VFB gave 23 ms, but puts about 20 fF of gate over that well between GAD and VFB, which reaches Cf
+through GAD. With the whole stack in one well on its midpoint MID, each end sees only half the step,
+and a scratch copy of the run gave 106 and 35 ms at tt and 48 and 26 ms at ff_hot. That well would
+float on a node that carries femtoamperes, and the kit's only model of a well to substrate junction
+(ps2dn) leaks about 0.1 pA per um2 at ff and 70 C, so it was not kept. Open: no sizing of this
+element meets 25 ms falling at ff_hot and the 30 to 120 ms window at tt in both directions.
+
+Test mode selected the wrong receptors
+--------------------------------------
+The receptor that moved at each of the eight test steps was 0, 1, 2, 3, 3, 3, 4, 5 at tt and 0, 2, 4,
+6, 0, 2, 4, 6 at ff_hot, and 0 to 7 only at ss_cold (scratch copies of the testmode bench writing all
+eight outputs). At tt two SEL edges did not advance the selection, and at ff_hot every edge advanced
+it by two. The test step row judges AOUT only, so it does not show this, and at tt and ff_hot some
+receptors were never tested. The loop gain is therefore read on receptor 0, which TE selects. Open,
+cause not investigated.
