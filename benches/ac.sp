@@ -1,5 +1,4 @@
 * Sulith ac bench: upper -3 dB corner at 10 pA, light modulated on one receptor and on all eight
-.include ../spice/core.sp
 .include ../spice/column.sp
 .include photodiode.sp
 .include rig.sp

@@ -1,5 +1,4 @@
 * Sulith column bench: a scene of eight backgrounds from ilo to 100 nA, stepped by 20% together, then the brightest alone
-.include ../spice/core.sp
 .include ../spice/column.sp
 .include photodiode.sp
 .include rig.sp

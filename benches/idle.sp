@@ -1,5 +1,4 @@
 * Sulith idle bench: column supply current with TE low, 10 pA on every receptor
-.include ../spice/core.sp
 .include ../spice/column.sp
 .include photodiode.sp
 .include rig.sp

@@ -1,5 +1,4 @@
 * Sulith noise bench: input-referred noise at 10 pA, 1 Hz to the -3 dB corner, against shot noise
-.include ../spice/core.sp
 .include ../spice/column.sp
 .include photodiode.sp
 

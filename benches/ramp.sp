@@ -1,5 +1,4 @@
 * Sulith ramp bench: supply ramp from every node at 0 V, 10 pA, outputs against their adapted levels at 3 s
-.include ../spice/core.sp
 .include ../spice/column.sp
 .include photodiode.sp
 .include rig.sp

@@ -1,5 +1,4 @@
 * Sulith spread bench: adapted outputs of eight receptors at 10 pA, one mismatch sample a run
-.include ../spice/core.sp
 .include ../spice/column.sp
 .include photodiode.sp
 .include rig.sp

@@ -1,5 +1,4 @@
 * Sulith step bench: 20% light steps on all eight receptors, then on one
-.include ../spice/core.sp
 .include ../spice/column.sp
 .include photodiode.sp
 .include rig.sp

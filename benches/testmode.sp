@@ -1,5 +1,4 @@
 * Sulith testmode bench: test steps through mux and buffer with the photodiodes dark
-.include ../spice/core.sp
 .include ../spice/column.sp
 .include photodiode.sp
 .include rig.sp

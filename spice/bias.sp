@@ -72,8 +72,4 @@ xmi VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 p
 *   VC  xmi drain, n+ in the substrate                       32.6 um
 * The receptors add their Mfb drains on VS (n+, 8 x 2.26 um) and only gates on VB and VC.
 
-* WIRE LOADS
-cwvs VS VSS 8f $ estimated, VS runs along the eight receptors
-cwvb VB VSS 8f $ estimated, VB runs along the eight receptors
-cwvc VC VSS 8f $ estimated, VC runs along the eight receptors
 .ends bias

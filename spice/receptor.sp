@@ -72,7 +72,4 @@ xca10 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xca11 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xct VFB CTB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* WIRE LOADS
-cwvfb VFB VSS 1f $ estimated, short local net under the MIM
-cwvo VO VSS 8f $ estimated, VO route plus the well of the adaptive element
 .ends receptor
