@@ -49,6 +49,58 @@ meas tran after6 find v(aout) at=119.5m
 meas tran before7 find v(aout) at=122m
 meas tran after7 find v(aout) at=122.5m
 
+* STEP ERROR
+* Each read is taken at AOUT and on the receptor meant to be selected, and the worse of the two is
+* the figure, so a step that reaches AOUT from another receptor fails.
+meas tran own_before0 find v(vo0) at=101m
+meas tran own_after0 find v(vo0) at=101.5m
+let through = abs((after0-before0)/(-ctcf*swing)-1)
+let own = abs((own_after0-own_before0)/(-ctcf*swing)-1)
+let step_error_pct = 100*((through gt own)*through+(through le own)*own)
+print step_error_pct
+meas tran own_before1 find v(vo1) at=104m
+meas tran own_after1 find v(vo1) at=104.5m
+let through = abs((after1-before1)/(-ctcf*swing)-1)
+let own = abs((own_after1-own_before1)/(-ctcf*swing)-1)
+let step_error_pct = 100*((through gt own)*through+(through le own)*own)
+print step_error_pct
+meas tran own_before2 find v(vo2) at=107m
+meas tran own_after2 find v(vo2) at=107.5m
+let through = abs((after2-before2)/(-ctcf*swing)-1)
+let own = abs((own_after2-own_before2)/(-ctcf*swing)-1)
+let step_error_pct = 100*((through gt own)*through+(through le own)*own)
+print step_error_pct
+meas tran own_before3 find v(vo3) at=110m
+meas tran own_after3 find v(vo3) at=110.5m
+let through = abs((after3-before3)/(-ctcf*swing)-1)
+let own = abs((own_after3-own_before3)/(-ctcf*swing)-1)
+let step_error_pct = 100*((through gt own)*through+(through le own)*own)
+print step_error_pct
+meas tran own_before4 find v(vo4) at=113m
+meas tran own_after4 find v(vo4) at=113.5m
+let through = abs((after4-before4)/(-ctcf*swing)-1)
+let own = abs((own_after4-own_before4)/(-ctcf*swing)-1)
+let step_error_pct = 100*((through gt own)*through+(through le own)*own)
+print step_error_pct
+meas tran own_before5 find v(vo5) at=116m
+meas tran own_after5 find v(vo5) at=116.5m
+let through = abs((after5-before5)/(-ctcf*swing)-1)
+let own = abs((own_after5-own_before5)/(-ctcf*swing)-1)
+let step_error_pct = 100*((through gt own)*through+(through le own)*own)
+print step_error_pct
+meas tran own_before6 find v(vo6) at=119m
+meas tran own_after6 find v(vo6) at=119.5m
+let through = abs((after6-before6)/(-ctcf*swing)-1)
+let own = abs((own_after6-own_before6)/(-ctcf*swing)-1)
+let step_error_pct = 100*((through gt own)*through+(through le own)*own)
+print step_error_pct
+meas tran own_before7 find v(vo7) at=122m
+meas tran own_after7 find v(vo7) at=122.5m
+let through = abs((after7-before7)/(-ctcf*swing)-1)
+let own = abs((own_after7-own_before7)/(-ctcf*swing)-1)
+let step_error_pct = 100*((through gt own)*through+(through le own)*own)
+print step_error_pct
+
 * LOOP GAIN
 * The loop holds PD at kappa times VFB, so LG = A kappa beta = -beta dVO/dVFB. It is read on receptor
 * 0, which TE selects without a SEL edge, just before TSTEP falls, where the loop has settled.
@@ -57,22 +109,6 @@ meas tran vo_after find v(vo0) at=101.95m
 meas tran fb_before find v(xdut.xcore.xr0.vfb) at=101m
 meas tran fb_after find v(xdut.xcore.xr0.vfb) at=101.95m
 
-let step_error_pct = 100*abs((after0-before0)/(-ctcf*swing)-1)
-print step_error_pct
-let step_error_pct = 100*abs((after1-before1)/(-ctcf*swing)-1)
-print step_error_pct
-let step_error_pct = 100*abs((after2-before2)/(-ctcf*swing)-1)
-print step_error_pct
-let step_error_pct = 100*abs((after3-before3)/(-ctcf*swing)-1)
-print step_error_pct
-let step_error_pct = 100*abs((after4-before4)/(-ctcf*swing)-1)
-print step_error_pct
-let step_error_pct = 100*abs((after5-before5)/(-ctcf*swing)-1)
-print step_error_pct
-let step_error_pct = 100*abs((after6-before6)/(-ctcf*swing)-1)
-print step_error_pct
-let step_error_pct = 100*abs((after7-before7)/(-ctcf*swing)-1)
-print step_error_pct
 let loop_gain = -beta*(vo_after-vo_before)/(fb_after-fb_before)
 print loop_gain
 .endc

@@ -252,7 +252,16 @@ Test mode selected the wrong receptors
 --------------------------------------
 The receptor that moved at each of the eight test steps was 0, 1, 2, 3, 3, 3, 4, 5 at tt and 0, 2, 4,
 6, 0, 2, 4, 6 at ff_hot, and 0 to 7 only at ss_cold (scratch copies of the testmode bench writing all
-eight outputs). At tt two SEL edges did not advance the selection, and at ff_hot every edge advanced
-it by two. The test step row judges AOUT only, so it does not show this, and at tt and ff_hot some
-receptors were never tested. The loop gain is therefore read on receptor 0, which TE selects. Open,
-cause not investigated.
+eight outputs). The test step row judged AOUT only, so it did not show this, and at tt and ff_hot some
+receptors were never tested.
+
+The logic was not at fault. In the tt run the bit-2 flop had its D input high at the fourth SEL edge,
+yet its master node flipped within one 0.5 ns time step and the flop kept its old state. The kit's
+cell netlists carry no junction areas, so their inner nodes hold a few fC, and ngspice's default charge
+tolerance (chgtol, 1e-14 C) let the time step grow past the cell's own transitions. A scratch deck of
+test_ctrl alone, with the tester's 1 kohm and 2 pF on SEL, miscounted at tt and ff_hot with the
+dfrtp_1, _2 and _4 flops alike and counted correctly with chgtol at 1e-18 C. Fix: chgtol=1e-18 in
+the [spice] options of both configurations, and the testmode bench now also reads the step on the
+output of the receptor meant to be selected and reports the worse of the two reads, so a step that
+reaches AOUT from another receptor reads near 100% (99.5% at ff_hot without the fix, scratch run).
+The loop gain is still read on receptor 0, which TE selects without a SEL edge.
