@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers with no part in it, who worked concrete cases
 through it and reported only faults they could show. A second review of the plan added two cases
-(R1 and R2). The table keeps each finding, what the design does about it and the run that covers it.
+(R1 and R2), and a second round, which read the first cut's netlists and waveforms, added findings 12
+to 20. The table keeps each finding, what the design does about it and the run that covers it.
+Figures are from the schematic unless the row says otherwise.
 "Open" means the covering run exists but the figure is not met yet, or the run is not built yet; both
 are listed in ``signoff/pending``.
 
@@ -22,7 +24,8 @@ are listed in ``signoff/pending``.
      - Mn and Mp long (L=8), loop gain near 12 at typical. Damping from Cm, the overlap of Mn plus an
        nfet used as a capacitor from PD to VO. The explicit Cm was added when the column bench showed
        a dim receptor ringing under the clamped bias of a bright scene.
-     - ``testmode`` and ``column`` (overshoot_scene) at every corner, ``ac``. LG is not printed yet.
+     - ``testmode`` at every corner prints ``loop_gain`` (29.8, 29.9 and 30.1 at tt, ss_cold and
+       ff_hot); ``column`` (overshoot_scene) at every corner; ``ac``.
    * - 2
      - Leakage-set slow elements spread 1000x over corners, so the ramp row fails at ss_cold.
      - serious
@@ -70,7 +73,8 @@ are listed in ``signoff/pending``.
    * - 9
      - The Ib0 budget contradicted itself.
      - minor
-     - Ib0 is the replica current of the bias filter, about 0.3 pA, drawn from VS.
+     - Ib0 is the replica current of the bias filter, about 0.3 pA, drawn from VS. The amplifier floor
+       (finding 15) is a separate sink on VS.
      - Dark start-up from the supply ramp (``make blocks``). Start-up with Ib0 removed is not run,
        because Ib0 is also the filter's gate drive here.
    * - 10
@@ -83,6 +87,67 @@ are listed in ``signoff/pending``.
      - minor
      - The ramp deck sets TMAX to 5 ms.
      - CI time of ``ramp`` is in the sign-off log.
+   * - 12
+     - Mfb in triode at ss_cold and 100 nA: VS 0.485 V against PD 0.451 V, and a uniform step read
+       1.64 V/e-fold.
+     - serious
+     - Mb and Mp are one pfet_01v8_lvt unit (W=2, L=4). Mb is eight units, one in each receptor cell.
+       VS - PD at 8 x 120 nA is 0.52 V at ss_cold and 1.62 V.
+     - Headroom block run (``doc/blocks/headroom.rst``); ``step`` at ss_cold, 100 nA (0.33 to 0.50 V/e-fold).
+   * - 13
+     - Junction leakage at ff_hot: tau_a 12 ms, VB 26 mV above VS, bandwidth 239 Hz.
+     - serious
+     - The filter pair, its replica and the bypass sit in a well on VS, and VB carries one p+
+       diffusion. VB stays within a few uV of VS at every corner. Mad's inner diffusions are
+       uncontacted and the weak diode shares the VFB diffusion. Cf is one 7 um MIM unit scaled with Ca.
+     - Headroom and bias-filter block runs; slow-element block run (both directions); ``ac`` at
+       ff_hot.
+   * - 14
+     - The test step read 17.7% low at tt, and LG was never printed.
+     - serious
+     - Mn at L=16 and a cascode on Mp raise LG to about 30. The VO-VFB capacitance on the schematic is
+       about 1.5 fF against Cf of about 100 fF, mostly the weak diode's gate, now L=1. The testmode
+       bench prints ``loop_gain`` and reads each step on AOUT and on the selected receptor's output.
+     - ``testmode`` at every corner.
+   * - 15
+     - A uniform 1 pA scene read 0.16 V/e-fold at 5 ms.
+     - serious
+     - A floor of about 175 pA through Mb from four sinks on the pA reference, so each amplifier runs
+       at 220 pA or more in the dark.
+     - ``step`` at ibg = 1 pA (row ``transient_gain_dim``).
+   * - 16
+     - slowbias did not restart from a dead state at ss_cold and drew 350 pA.
+     - moderate
+     - A dead-state detector compares the PTAT branch with the zero-bias current of a copy of the
+       output diode's nfet, a fixed geometric ratio, and injects into VNS while the core is dead.
+       It draws 344 pA at tt, inside its 0.35 nA budget.
+     - Reference restart block run (``doc/blocks/slowbias_restart.rst``): 39 ms, 0.30 s and 14 ms at
+       tt, ss_cold and ff_hot.
+   * - 17
+     - The noise bench alone ran at gmin 1e-13, with little margin at ss_cold.
+     - moderate
+     - The column's ``.noise`` still needs 1e-13 because of the logic cells. The core alone reads within
+       a few % of the bench at both gmin values, and the bench's figure is the higher one.
+     - Noise block run of the core without the logic cells at gmin 1e-13 and 1e-16
+       (``doc/blocks/noise_gmin.rst``).
+   * - 18
+     - A larger Cf and a larger Mp load VO, which drops the 10 pA corner to 180 to 300 Hz.
+     - serious
+     - Amplifier current at 10 pA raised to about 320 pA at tt by the floor and k = 1.25.
+     - ``ac`` at every corner.
+   * - 19
+     - Buying VS - PD through Mb's W/L needs ten times Mb and every Mp.
+     - serious
+     - One lvt unit for Mb and Mp instead. Open: at ff_hot the lvt Mb carries the dark column's
+       current at a Vsg below UT, so it is not saturated and each Mp carries several times its share.
+     - Headroom block run (prints Mp's gm/gds and the amplifier current); ``ramp`` at every corner.
+   * - 20
+     - tau_a was measured only with VO stepping up; a falling step forward-biases VFB's junction.
+     - serious
+     - The slow-element block run steps VO both ways. Open on falling steps: Mad's gates follow VO, so
+       its current grows exponentially on a falling step, and tau_a is 25, 20 and 13.5 ms falling at
+       tt, ss_cold and ff_hot (106, 76 and 41 ms rising). Three attempts are in the failure notes.
+     - Slow-element block run; ``step`` and ``testmode`` at ff_hot.
    * - R1
      - After the ramp the filter pair opens only through its weak pair, so VB is 50 to 240 mV short at
        3 s at ss_cold.
@@ -94,6 +159,6 @@ are listed in ``signoff/pending``.
      - No bench runs a uniform 1 pA scene, where both loop poles scale with the light and the gain at
        5 ms can fall below 0.25.
      - moderate
-     - Confirmed: 0.16 V/e-fold at typical (step bench at 1 pA, sign-off run). Kept as the project's own row ``transient_gain_dim`` and
-       listed as open. The fix needs more amplifier current or less output capacitance at 1 pA.
+     - Confirmed at 0.16 V/e-fold in the first cut and kept as the project's own row
+       ``transient_gain_dim``. The amplifier floor of finding 15 fixed it.
      - ``step`` at ibg = 1 pA.
