@@ -41,7 +41,7 @@ layout-png: layout
 
 # TYPICAL RUN OF THE COLUMN
 # A row missed at tt makes signoff sim exit 1. The plot still needs every run, and fails without one.
-sim: logic
+sim: logic layout
 	-$(SIGNOFF) sim signoff/sulith.toml step --corner tt
 	$(PYTHON) tools/plot_response.py build/signoff/sulith.sim.step/spec/step doc/response.png
 
@@ -96,7 +96,7 @@ doc/blocks/noise_gmin.rst: benches/blocks/noise_gmin.tpl $(NETLISTS) tools/block
 	mv $@.part $@
 
 # CROSSINGS
-# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# Each block's shortest bench once, on the schematic, at the crossings of the specification's ranges, outside CI.
 # A missed row makes signoff sim exit 1; the table records it.
 CROSSINGS = ss_cold ff_70C_1v62 ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES = step ac idle testmode buffer
@@ -107,10 +107,10 @@ doc/blocks/crossings.rst: benches/crossings.toml signoff/sulith.toml $(NETLISTS)
 	mkdir -p doc/blocks
 	rm -f $@.part
 	for corner in $(CROSSINGS); do \
-		$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1; \
+		$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --schematic --corner $$corner --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1; \
 		test -s build/crossings/$$corner/spec/table.md || { cat build/crossings.$$corner.log; exit 1; }; \
 		$(PYTHON) tools/md_table.py build/crossings/$$corner/spec/table.md --title $$corner \
-			--source "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner" >> $@.part; \
+			--source "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic --corner $$corner" >> $@.part; \
 		echo >> $@.part; \
 	done
 	mv $@.part $@
