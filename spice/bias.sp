@@ -21,15 +21,18 @@ xmfloor3 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 xmfloor4 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BIAS FILTER
-* series pair, L 3.2 times the replica's at equal width, so Isat is 0.31 of Ib0 (94 fA, 1.8 pS).
+* series pair at L=18 against the replica's L=3 at equal width. Narrow pfets do not follow 1/L here
+* (L=2 to 4 carry the same current at ss_cold), so the pair was lengthened as well and the ratio
+* read in the column: tau_f is 1.2 to 1.4 s at tt and ss_cold and 0.6 s at ff_hot.
 * The pair, its replica and the bypass switch share one well on VS. A p+ diffusion on VB is then a
-* junction to VS, about 1.6 pS at ff_hot, and never a current into VB from a well on VDD.
+* junction to VS and never a current into VB from a well on VDD. Lengthening the pair slowed the
+* filter by the same factor at ff_hot as at tt, so that junction is small beside the pair.
 * One diffusion strip, VS | xmtb | VB | xmf1 | MIDF | xmf2 | VS, so VB and MIDF are drawn once each.
-xmf1 VB GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=12.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmf2 VS GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=12.8 ad=0.122 as=0 pd=1.42 ps=0
+xmf1 VB GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf2 VS GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0 pd=1.42 ps=0
 * gate replica referenced to VS, so the pair opens exponentially while VB is above VS, as it is
 * after power-up
-xmfr GF GF VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfr GF GF VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Ib0 sink, three unit devices in series for a third of the unit current
 xmfs1 GF VNS NF1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmfs2 NF1 VNS NF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -44,7 +47,7 @@ xmtp TEB TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 
 * HOLD CAPACITOR
 * 1.38 pF to VDD, so supply noise is not amplified at VB. With the junction on VB the filter
-* conducts about 2.5 times more at ff_hot than at tt, and this size keeps tau_f near 0.3 s there.
+* conducts about twice as much at ff_hot as at tt, and this size keeps tau_f near 0.6 s there.
 xcb VDD VB sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * CLAMP REPLICA
