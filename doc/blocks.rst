@@ -35,26 +35,35 @@ We read from this run:
 Headroom
 --------
 The core sees uniform light from 10 pA to 120 nA, and each level settles for 0.5 s. VO is also the
-Vds of Mn, ``vsd_mp`` is the Vsd of Mp, ``ib`` the amplifier current in nA, ``vs_pd`` the Vds of Mfb,
-``gm_gds_mp`` the intrinsic gain of one Mp unit and ``vb_vs`` the offset of the bias filter in mV.
+Vds of Mn, ``vsd_mp`` is the Vsd of Mp and ``vsd_mpc`` that of its cascode, ``ib`` the amplifier
+current in nA, ``vs_pd`` the Vds of Mfb, ``gm_gds_mp`` the intrinsic gain of one Mp unit, ``vb_vs``
+the offset of the bias filter in mV and ``vsg_mb`` the Vsg of Mb in mV.
 
 .. include:: blocks/headroom.rst
 
 We read from this run:
 
-- VS - PD at 120 nA is 0.52 V at ss_cold (1.62 V), and more at the other corners, so Mfb stays
+- VS - PD at 120 nA is 0.48 V at ss_cold (1.62 V), and more at the other corners, so Mfb stays
   saturated with a wide margin over the 150 mV that it needs.
-- The least Vds of Mn is 0.49 V (10 pA at ff_70C_1v62) and the least Vsd of Mp 0.22 V (120 nA at
-  ss_cold), so both devices keep more than 50 mV above saturation.
-- Mp's gm/gds is 95 to 217, least at 120 nA in ss_cold, where its Vsd is least.
-- VB sits within about 1 uV of VS at every level and corner.
-- The clamp holds the amplifier current at 0.83 to 1.36 nA from 1 nA up.
-- At 10 pA the amplifier current is 0.20 nA at tt and 0.16 nA at ss_cold, but 0.87 nA at ff_hot and
-  0.65 nA at ff_70C_1v62. There the eight lvt units of Mb carry the column's 0.33 nA at a Vsg of
-  only 6 mV, below UT, where a diode-connected device carries only a fraction
-  1 - exp(-Vsd/UT) of its saturated current. Mp, saturated at the same Vsg, carries about 3.6 times
-  its share (scratch operating point of the core at ff_hot), so below 1 nA the amplifier current
-  follows the light only weakly at ff_hot.
+- The least Vds of Mn is 0.56 V (10 pA at ff_70C_1v62). At 10 pA Mp keeps 85 to 150 mV of Vsd below
+  the cascode. From 1 nA up the limiter sets the current and Mp drops under 55 mV in triode, while
+  the cascode keeps at least 0.31 V (120 nA at ss_cold).
+- Mp's gm/gds is 10 to 47 at 10 pA and under 4 at the clamp, so the cascode carries the gain.
+- VB sits within 3.4 uV of VS at every level and corner.
+- The clamp holds the amplifier current at 0.83 to 1.35 nA from 1 nA up.
+- At 10 pA the amplifier current is 0.32 nA at tt and 0.26 nA at ss_cold, but 1.00 nA at ff_hot and
+  0.71 nA at ff_70C_1v62. There the eight units of Mb carry the column's 0.35 to 0.40 nA at a Vsg
+  of only 6 to 7 mV, below UT, so Mb is far from saturation while Mp is saturated.
+
+Mb is not what sets the current at ff. One lvt unit carries 0.22 nA at ff and 70 C with its gate on
+its source and 0.1 V across it, four times its share of the column's current at 10 pA. In the core
+Mp sits at a Vsg of -25 mV, because the limiter drops 32 mV, and still carries 0.10 nA a unit
+(scratch operating point of the core at ff_hot and 10 pA). With its gate at VDD the same unit carries
+86 pA. VB cannot rise above VDD, so a level shift that kept Mb's drain below its gate would take at
+most 14% off the amplifier current, and more floor current would only add to it. Below about 1 nA a
+receptor's amplifier at ff_hot runs on Mp's own leakage. It costs supply current at ff_hot (8.7 nA
+for the core in the dark) and speeds the loop there, and no row is judged on it, so we leave it.
+Only an Mp unit of higher threshold would remove it.
 
 Dark start-up
 -------------
@@ -66,16 +75,14 @@ for 10 s.
 We read from this run:
 
 - The pA reference starts at every corner (``vns_10s`` is its running value), and VB settles onto VS.
-- In the dark the amplifier floor sets each amplifier's current, about 0.12 to 0.14 nA at tt and
-  ss_cold, so the outputs settle at 0.32 to 0.45 V within 3 s and drift by less than 3 uV/s after
-  10 s. Before the floor the amplifiers ran on Ib0 alone, about 0.4 pA each, their output pole was
-  seconds long, and at ss_cold VO still moved by 60 mV/s after 10 s.
-- The whole core draws 1.8 nA at tt and 1.5 nA at ss_cold in the dark, and 7.7 nA at ff_hot, where
-  the low Vsg of Mb gives each amplifier about 0.9 nA (see the headroom run).
+- In the dark the amplifier floor sets each amplifier's current, so the outputs settle at 0.41 to
+  0.53 V within 3 s and drift by less than 0.06 mV/s after 10 s.
+- The whole core draws 2.7 nA at tt and 2.3 nA at ss_cold in the dark, and 8.7 nA at ff_hot, where
+  Mp's own leakage gives each amplifier about 1 nA (see the headroom run).
 
 Bias filter in the core
 -----------------------
-VB is lifted by about 14 mV through a 34 fF capacitor in the core at 10 pA, with every Mp gate on VB,
+VB is lifted by about 12 mV through a 34 fF capacitor in the core at 10 pA, with every Mp gate on VB,
 and relaxes onto VS through the filter. ``tau_f_s`` is read between 0.8 and 1.6 s after the kick, and
 ``offset_mv`` is VB - VS before it.
 
@@ -83,10 +90,16 @@ and relaxes onto VS through the filter. ``tau_f_s`` is read between 0.8 and 1.6 
 
 We read from this run:
 
-- tau_f is 0.73 s at tt, 0.74 s at ss_cold and 0.32 s at ff_hot. At ff_hot the junction of
-  VB's one diffusion in the well on VS adds about 1.6 pS to the pair's 1.8 pS, and tau_f is still ten
-  times the 25 ms that tau_a must keep there.
-- The filter holds VB within 1 uV of VS at every corner before the kick.
+- tau_f is 1.37 s at tt, 1.17 s at ss_cold and 0.60 s at ff_hot. Against tau_a from the slow-element
+  run (106, 76 and 41 ms rising, 25, 20 and 13.5 ms falling) that is 12.9, 15.4 and 14.7 times the
+  rising and 54, 59 and 45 times the falling time constant.
+- With the pair at L=12.8 and the replica at L=4 tau_f was 0.89, 0.90 and 0.40 s, only 8.5 times
+  tau_a at tt. Neither length scales as 1/L at W=0.42 um: the pair at L=16 and 18 gave 1.20 and
+  1.32 times the old tau_f at tt, and a replica at L=2 gave no gain at ss_cold (scratch copies of
+  this run). The pair at L=18 with the replica at L=3 slowed the filter by 1.53, 1.30 and 1.52 times.
+- The filter holds VB within 2.3 uV of VS at every corner before the kick.
+- After a supply ramp the outputs at 3 s are 2.1 mV from their adapted level at tt, 1.9 mV at
+  ss_cold and under 0.01 mV at ff_hot (ramp bench, schematic), well inside the 25 mV budget.
 
 Reference start-up
 ------------------

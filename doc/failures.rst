@@ -256,3 +256,25 @@ eight outputs). At tt two SEL edges did not advance the selection, and at ff_hot
 it by two. The test step row judges AOUT only, so it does not show this, and at tt and ff_hot some
 receptors were never tested. The loop gain is therefore read on receptor 0, which TE selects. Open,
 cause not investigated.
+
+Bias filter under ten times tau_a after Cf doubled
+--------------------------------------------------
+With Cf at one 7 um unit, tau_a doubled, but tau_f in the column stayed at 0.89 s at tt, 0.90 s at
+ss_cold and 0.40 s at ff_hot, only 8.5 times the rising tau_a of 106 ms at tt (bias filter block
+run, before the change). Lengthening the pair from L=12.8 to 16 or 18 slowed it by only 1.20 and
+1.32 times at tt, and a replica at L=2 instead of 4 gave nothing at ss_cold (scratch copies of that
+run), because narrow pfets do not follow 1/L here. Fix: the pair at L=18 and the replica at L=3, with
+Cb unchanged. tau_f is 1.37, 1.17 and 0.60 s, 12.9 to 15.4 times the rising tau_a (bias filter block
+run), and the outputs are within 2.1 mV of their adapted level 3 s after a supply ramp at every
+corner (ramp bench at the three corners).
+
+Amplifier current at 10 pA set by Mp's leakage at ff_hot
+--------------------------------------------------------
+At ff_hot and 10 pA each amplifier runs at 1.00 nA against 0.32 nA at tt, and Mb's eight units carry
+the column's 0.40 nA at a Vsg of 6.9 mV, below UT, so Mb is in triode while Mp is saturated (headroom
+block run). The cause is the lvt unit itself: at ff and 70 C it carries 0.22 nA with its gate on its
+source, four times its share, and in the core Mp carries 0.10 nA a unit at a Vsg of -25 mV behind the
+limiter's 32 mV (scratch operating point of the core). With VB at VDD it would still carry 86 pA, so
+no level shift under Mb's drain can take more than 14% off, and more floor current only adds to it.
+Not fixed: it costs supply current at ff_hot only (8.7 nA for the core in the dark, dark start-up
+block run). Open: an Mp unit of higher threshold would remove it.
