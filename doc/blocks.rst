@@ -95,11 +95,13 @@ We read from this run:
   rising and 54, 59 and 45 times the falling time constant.
 - With the pair at L=12.8 and the replica at L=4 tau_f was 0.89, 0.90 and 0.40 s, only 8.5 times
   tau_a at tt. Neither length scales as 1/L at W=0.42 um: the pair at L=16 and 18 gave 1.20 and
-  1.32 times the old tau_f at tt, and a replica at L=2 gave no gain at ss_cold (scratch copies of
+  1.32 times the old tau_f at tt, and a replica at L=2 gave almost nothing at ss_cold (scratch copies of
   this run). The pair at L=18 with the replica at L=3 slowed the filter by 1.53, 1.30 and 1.52 times.
 - The filter holds VB within 2.3 uV of VS at every corner before the kick.
 - After a supply ramp the outputs at 3 s are 2.1 mV from their adapted level at tt, 1.9 mV at
   ss_cold and under 0.01 mV at ff_hot (ramp bench, schematic), well inside the 25 mV budget.
+- A 20% step on the brightest receptor of the column bench's scene moves the others by at most
+  0.68% of its own step at tt (``crosstalk_pct``, schematic).
 
 Reference start-up
 ------------------

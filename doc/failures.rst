@@ -262,7 +262,7 @@ Bias filter under ten times tau_a after Cf doubled
 With Cf at one 7 um unit, tau_a doubled, but tau_f in the column stayed at 0.89 s at tt, 0.90 s at
 ss_cold and 0.40 s at ff_hot, only 8.5 times the rising tau_a of 106 ms at tt (bias filter block
 run, before the change). Lengthening the pair from L=12.8 to 16 or 18 slowed it by only 1.20 and
-1.32 times at tt, and a replica at L=2 instead of 4 gave nothing at ss_cold (scratch copies of that
+1.32 times at tt, and a replica at L=2 instead of 4 gave almost nothing at ss_cold (scratch copies of that
 run), because narrow pfets do not follow 1/L here. Fix: the pair at L=18 and the replica at L=3, with
 Cb unchanged. tau_f is 1.37, 1.17 and 0.60 s, 12.9 to 15.4 times the rising tau_a (bias filter block
 run), and the outputs are within 2.1 mV of their adapted level 3 s after a supply ramp at every

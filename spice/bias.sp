@@ -13,7 +13,7 @@ xmb7 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xmb8 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AMPLIFIER FLOOR
-* Four sinks on the pA reference draw about 175 pA through Mb at tt, so each amplifier runs at
+* Four sinks on the pA reference draw about 240 pA through Mb at tt, so each amplifier runs at
 * about 320 pA with 10 pA on every receptor, for the loop's speed with the larger Cf.
 xmfloor1 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmfloor2 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -69,7 +69,7 @@ xmi VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 p
 * on VS conducts about 1.1 pS/um to VS at ff_hot and carries no current while VB sits on VS.
 *   VB  xmf1/xmtb drain, p+ in the well on VS                1.42 um
 *   VS  xmb1..8 drains, p+ in wells on VDD                   8 x 4.58 um
-*   VS  xmfloor1..3 drains, n+ in the substrate              3 x 16.58 um
+*   VS  xmfloor1..4 drains, n+ in the substrate              4 x 16.58 um
 *   VS  xmf2 drain, xmtb and xmfr sources, p+ tied to their own well on VS
 *   VC  xmc1 drain, p+ in a well on VDD                      4.58 um
 *   VC  xmi drain, n+ in the substrate                       32.6 um
