@@ -39,13 +39,20 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
-ac dec 40 0.01 100meg
-let loop = -v(out)/v(inn)
-let loop_db = db(loop)
-let margin = 180 + 180/pi*cph(loop)
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac pm_deg find margin when loop_db=0 fall=1
-meas ac dc_gain_db find loop_db at=0.01
+
+* The receptors' test level spans about 0.7 to 1.2 V over the corners, so the margin is taken at
+* four input levels that cover it.
+foreach level 0.6 0.85 1.1 1.25
+  alterparam vtest = $level
+  reset
+  ac dec 40 0.01 100meg
+  let loop = -v(out)/v(inn)
+  let loop_db = db(loop)
+  let margin = 180 + 180/pi*cph(loop)
+  meas ac ugf_hz when loop_db=0 fall=1
+  meas ac pm_deg find margin when loop_db=0 fall=1
+  meas ac dc_gain_db find loop_db at=0.01
+end
 .endc
 
 .end
