@@ -25,16 +25,11 @@ build/logic/test_ctrl.spice: rtl/test_ctrl.sv rtl/synth.ys rtl/netlist.py
 		--ports VDD VSS TE SEL EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7
 
 # DRAWN CORE
-# LVS refuses ideal capacitors, so the receptor and bias schematics are compared without their
-# estimated wire loads. The script runs every time: it takes a second, and a planted fault patches it.
+# The script runs every time: it takes a second, and a planted fault patches it.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/receptor.sp build/layout/bias.sp
+layout:
 	$(PYTHON) layout/core.py --out build/gds
-
-build/layout/%.sp: spice/%.sp
-	mkdir -p build/layout
-	sed '/[$$] estimated/d' $< > $@
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png

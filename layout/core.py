@@ -9,26 +9,27 @@ import gdstk
 
 # RECEPTOR SIZES (spice/receptor.sp)
 MFB = (0.84, 1.0)            # w, l
-MN = (1.0, 8.0)
+MN = (0.5, 16.0)
 MCM = (4.0, 0.5)             # Cm, an nfet with drain and source on VO
 MP = (2.0, 4.0)              # lvt unit, shared with Mb
-MP_UNITS = 6
+MP_UNITS = 10                # two strips of five
+MPC = (2.0, 0.5)             # cascode
 ML = (2.0, 8.0)
 ML_UNITS = 3
-MAD = (0.42, 18.0)
-MAD_UNITS = 4                # in series, two on each side of MID
+MAD = (0.42, 12.0)
+MAD_UNITS = 6                # in series, two to a strip, three strips
 MAR = (0.42, 2.0)
 MAS = (0.42, 8.0)
-MW = (0.42, 8.0)
-MAD_VFB_WELL = "VO"          # well of the VFB-end strip (xmad4 and xmw1): "VO" or "VFB"
-CF_SIDE = 5.0                # Cf is one unit
-CA_SIDE, CA_UNITS = 18.3, 1  # Ca becomes units of Cf's side once the schematic has them
-CT_SIDE = 2.0
+MW = (0.42, 1.0)
+MIM_SIDE = 7.0               # Cf and every Ca unit
+CA_UNITS = 11
+CT_SIDE = 2.5
+MIM_PITCH = 8.5              # 4 x 4 grid in the receptor cell
 
 # BIAS SIZES (spice/bias.sp)
 MB_UNITS = 8                 # one in each receptor cell
 MFLOOR = (8.0, 0.5)
-MFLOOR_UNITS = 3
+MFLOOR_UNITS = 4
 MF = (0.42, 12.8)
 MFR = (0.42, 4.0)
 MFS = (0.42, 8.0)
@@ -36,11 +37,11 @@ MFS_UNITS = 3
 MTB = (0.42, 2.0)
 MTI = (0.42, 0.5)
 MTP = (0.42, 0.5)
-FILTER_WELL = "VDD"          # well of the filter pair, its replica and the bypass
+FILTER_WELL = "VS"           # well of the filter pair, its replica and the bypass
 MC = (2.0, 8.0)
 MC_UNITS = 8
 MI = (16.0, 0.15)
-CB_SIDE = 22.0
+CB_SIDE = 26.0
 
 RECEPTORS = 8
 
@@ -80,6 +81,7 @@ WELL_ENCLOSURE = 0.18
 WELL_SPACING = 1.27
 NDIFF_TO_WELL = 0.34
 CAPM_BOTTOM = 0.2            # met3 around a capm, as the kit's generator draws it
+GRID_PLATE = 0.15            # met3 around a capm in the receptor grid, so a 1.5 um gap keeps capm.11
 CAPM_CLEAR = 1.6             # capm to unrelated met3, over the 1.34 of capm.11
 VIA3_PITCH = 1.2
 
@@ -199,10 +201,10 @@ class Drawing:
             pads.append((cx, pad_y))
         return diffusions, pads, cursor
 
-    def comb(self, x0, x1, edge, side, contact_x):
+    def comb(self, x0, x1, edge, side, contact_x, offset=0.13):
         """Poly bar joining gates beyond one edge of their strip, contacted at contact_x."""
         sign = 1 if side == "top" else -1
-        near, far = edge + sign * 0.13, edge + sign * 0.43
+        near, far = edge + sign * offset, edge + sign * (offset + 0.3)
         self.rect(POLY, x0, near, x1, far)
         pad_y = (near + far) / 2
         left, right = min(x0, contact_x - 0.165), max(x1, contact_x + 0.165)
@@ -232,11 +234,11 @@ class Drawing:
         self.rect(NWELL, x0 - WELL_ENCLOSURE, y0 - WELL_ENCLOSURE, x1 + WELL_ENCLOSURE, y1 + WELL_ENCLOSURE)
 
     # MIM CAPACITOR
-    def mim(self, x, y, side_x, side_y, bottom=True):
+    def mim(self, x, y, side_x, side_y, bottom=True, plate=CAPM_BOTTOM):
         """cap_mim_m3_1 with its lower left corner at (x, y); the top plate on met4 through via3."""
         self.rect(CAPM, x, y, x + side_x, y + side_y)
         if bottom:
-            self.rect(MET3, x - CAPM_BOTTOM, y - CAPM_BOTTOM, x + side_x + CAPM_BOTTOM, y + side_y + CAPM_BOTTOM)
+            self.rect(MET3, x - plate, y - plate, x + side_x + plate, y + side_y + plate)
         self.rect(MET4, x, y, x + side_x, y + side_y)
         columns = max(1, int((side_x - 0.6) / VIA3_PITCH) + 1)
         rows = max(1, int((side_y - 0.6) / VIA3_PITCH) + 1)
@@ -274,40 +276,49 @@ def strip_width(items):
 
 
 # RECEPTOR CELL
+GRID_ORIGIN = 1.25           # lower left corner of the MIM grid in the receptor cell
+RECEPTOR_HEIGHT = 35.0       # pitch, set by the MIM grid
+CF_SPOT, HUB_SPOT, CT_SPOT = (0, 1), (0, 2), (0, 3)
+# Ca spots in link order: each unit hangs on the one before it, so the last is a leaf
+CA_SPOTS = [(1, 2), (1, 3), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2), (2, 3), (3, 0), (3, 1), (3, 2)]
+
+
+def spot(column, row):
+    return GRID_ORIGIN + column * MIM_PITCH, GRID_ORIGIN + row * MIM_PITCH
+
+
 def receptor(library):
     """One receptor with one unit of Mb; the ports sit on its left edge and on the rails."""
     cell = Drawing(library, "receptor_cell")
     d = cell
+    vo_x, vfb_x = 0.6, 1.5                                      # VO and VFB spines on met2
 
-    # substrate tap and VSS
+    # substrate tap
     tap_y = 0.555
-    d.tap(1.0, tap_y - 0.205, RAILS["VSS"][0] + 0.3, tap_y + 0.205, "p")
-    d.via(RAILS["VSS"][0], tap_y, LI, MET3)
+    d.tap(1.0, tap_y - 0.205, 33.0, tap_y + 0.205, "p")
+    d.via(RAILS["VSS"][0], tap_y, LI, MET2)
 
     # NFET ROW
     # Strips share a top edge, so their pads line up on the PD bus.
     top_n = 3.6
-    vo_bus, pd_bus = 1.25, top_n + 0.335
-    x = 1.5
+    vo_bus, pd_bus, vs_y = 1.25, top_n + 0.335, 4.6
     cm_w = MCM[0] / 2                                            # Cm as two fingers
-    cm, cm_gates, end = d.strip(x, top_n - cm_w, cm_w, ["c", (MCM[1], "top"), "c", (MCM[1], "top"), "c"], "n")
-    x = end + 0.8
-    mn, mn_gates, end = d.strip(x, top_n - MN[0], MN[0], ["c", (MN[1], "top"), "c"], "n")
-    x = end + 2.0
-    mas, mas_gates, end = d.strip(x, top_n - MAS[0], MAS[0], ["c", (MAS[1], "bottom"), "c"], "n")
-    x = end + 1.0
-    mfb, mfb_gates, end = d.strip(x, top_n - MFB[0], MFB[0], ["c", (MFB[1], "bottom"), "c"], "n")
+    cm, cm_gates, end = d.strip(1.5, top_n - cm_w, cm_w, ["c", (MCM[1], "top"), "c", (MCM[1], "top"), "c"], "n")
+    mfb, mfb_gates, end = d.strip(end + 0.8, top_n - MFB[0], MFB[0], ["c", (MFB[1], "bottom"), "c"], "n")
+    mn, mn_gates, end = d.strip(end + 0.8, top_n - MN[0], MN[0], ["c", (MN[1], "top"), "c"], "n")
+    mas, mas_gates, end = d.strip(end + 0.8, top_n - MAS[0], MAS[0], ["c", (MAS[1], "bottom"), "c"], "n")
 
     # VO bus, also the VO pin
     for cx in cm:
         d.vwire(LI, cx, top_n - cm_w + 0.1, vo_bus, 0.17)
         d.via(cx, vo_bus, LI, MET1)
-    d.vwire(LI, mn[1], top_n - MN[0] + 0.1, vo_bus, 0.17)
-    d.via(mn[1], vo_bus, LI, MET1)
-    d.hwire(MET1, PIN_EDGE + 0.1, mn[1], vo_bus, 0.2)
+    d.vwire(LI, mn[0], top_n - MN[0] + 0.1, vo_bus, 0.17)
+    d.via(mn[0], vo_bus, LI, MET1)
+    d.hwire(MET1, PIN_EDGE + 0.1, mn[0], vo_bus, 0.2)
+    d.via(vo_x, vo_bus, MET1, MET2)
 
     # sources to the tap
-    for cx, bottom in ((mn[0], top_n - MN[0]), (mas[0], top_n - MAS[0])):
+    for cx, bottom in ((mn[1], top_n - MN[0]), (mas[1], top_n - MAS[0])):
         d.vwire(LI, cx, bottom + 0.1, tap_y, 0.17)
 
     # PD bus, also the PD pin
@@ -315,70 +326,156 @@ def receptor(library):
         d.via(gx, gy, LI, MET1)
     d.vwire(LI, mfb[0], top_n - 0.1, pd_bus, 0.17)
     d.via(mfb[0], pd_bus, LI, MET1)
-    d.hwire(MET1, PIN_EDGE + 0.1, mfb[0], pd_bus, 0.2)
+    d.hwire(MET1, PIN_EDGE + 0.1, mn_gates[0][0], pd_bus, 0.2)
 
-    # Mas gate to VNS, Mfb drain to VS
-    to_rail(d, "VNS", mas_gates[0][0], mas_gates[0][1])
-    vs_y = 4.6
+    # Mfb drain to VS, gate to the VFB spine; Mas gate to VNS
     d.vwire(LI, mfb[1], top_n - 0.1, vs_y, 0.17)
     to_rail(d, "VS", mfb[1], vs_y)
+    gate_x, gate_y = mfb_gates[0]
+    d.via(gate_x, gate_y, LI, MET2)
+    d.hwire(MET2, vfb_x, gate_x, gate_y, 0.2)
+    to_rail(d, "VNS", mas_gates[0][0], mas_gates[0][1])
 
-    # GAD spine from the Mas drain, VFB spine from the Mfb gate
-    gad_x, gad_y0 = mas[1], 4.5
+    # GAD rises from the Mas drain
+    gad_x, gad_y0 = mas[0], top_n + 0.5
     d.vwire(LI, gad_x, top_n - 0.1, gad_y0, 0.17)
     d.via(gad_x, gad_y0, LI, MET2)
-    vfb_x0, vfb_y0 = mfb_gates[0]
-    d.via(vfb_x0, vfb_y0, LI, MET2)
+
+    # VO WELL
+    # Mad's six devices run two to a strip on three strips under two shared poly columns. The
+    # strips turn at alternate ends through M2 and M4, so only those two inner nodes are contacted.
+    # bottom: VO | Mw | VFB | xmad6 | M5 | xmad5 | M4
+    # middle: M2 | xmad3 | MID | xmad4 | M4
+    # top:    M2 | xmad2 | M1 | xmad1 | VO | Mar | GAD
+    mad_x = 3.0
+    width = MAD[0]
+    ys = [6.2 + index * (width + 0.38) for index in range(3)]
+    half = width / 2
+    bottom_items = ["c", (MW[1], "bottom"), "c", (MAD[1], None), "u", (MAD[1], None), "c"]
+    middle_items = ["c", (MAD[1], None), "u", (MAD[1], None), "c"]
+    top_items = ["c", (MAD[1], None), "u", (MAD[1], None), "c", (MAR[1], "top"), "c"]
+    sb, gb, _ = d.strip(mad_x, ys[0], width, bottom_items, "p")
+    column_x = mad_x + SD + MW[1]
+    sm, _, _ = d.strip(column_x, ys[1], width, middle_items, "p")
+    st, gt, mad_end = d.strip(column_x, ys[2], width, top_items, "p")
+    columns = [(column_x + SD, column_x + SD + MAD[1]),
+               (column_x + SD + MAD[1] + GAP, column_x + SD + 2 * MAD[1] + GAP)]
+    for x0, x1 in columns:
+        d.rect(POLY, x0, ys[0], x1, ys[2] + width)
+    d.vwire(LI, sm[0], ys[1] + half, ys[2] + half, 0.17)        # M2
+    d.vwire(LI, sb[-1], ys[0] + half, ys[1] + half, 0.17)       # M4
+    d.rect(PSDM, mad_x - IMPLANT, ys[0] - IMPLANT, mad_end + IMPLANT, ys[2] + width + IMPLANT)
+
+    # GAD: Mad's columns joined below, to the replica's drain and gate and down to Mas
+    # the contact keeps 0.235 um from the p+ strip (licon.9)
+    comb_y = d.comb(columns[0][0], columns[1][1], ys[0], "bottom", gad_x, offset=0.2)
+    for x0, x1 in columns:
+        d.rect(POLY, x0, ys[0] - 0.2, x1, ys[0])
+    d.via(gad_x, comb_y, LI, MET2)
+    d.vwire(MET2, gad_x, gad_y0, comb_y, 0.2)
+    mar_x, mar_y = gt[-1]
+    d.vwire(LI, st[-1], ys[2] + half, mar_y, 0.17)
+    d.hwire(LI, mar_x, st[-1], mar_y, 0.17)
+    d.vwire(LI, st[-1], ys[2] + half, comb_y, 0.17)
+    d.hwire(LI, gad_x, st[-1], comb_y, 0.17)
+
+    # VFB: Mw gate and the shared diffusion, over to the spine
+    mw_x, mw_y = gb[0]
+    d.vwire(LI, sb[1], ys[0] + half, mw_y, 0.17)
+    d.hwire(LI, mw_x, sb[1], mw_y, 0.17)
+    d.via(sb[1], mw_y, LI, MET1)
+    d.hwire(MET1, vfb_x, sb[1], mw_y, 0.2)
+    d.via(vfb_x, mw_y, MET1, MET2)
+
+    # VO: taps at both ends, Mw's source, the replica's source
+    tap_left, tap_right = mad_x - 0.75, mad_end + 0.5
+    vo_low, vo_high = 5.3, ys[2] + width + 0.55
+    for tap_x in (tap_left, tap_right):
+        d.tap(tap_x - 0.205, ys[0], tap_x + 0.205, ys[2] + width, "n")
+    d.hwire(LI, tap_left, sb[0], ys[0] + half, 0.17)
+    d.vwire(LI, tap_left, vo_low, ys[0] + 0.3, 0.17)
+    d.via(tap_left, vo_low, LI, MET1)
+    d.hwire(MET1, vo_x, tap_left, vo_low, 0.2)
+    d.via(vo_x, vo_low, MET1, MET2)
+    d.vwire(LI, st[-2], ys[2] + width - 0.1, vo_high, 0.17)
+    d.via(st[-2], vo_high, LI, MET1)
+    d.vwire(LI, tap_right, ys[2] + width - 0.3, vo_high, 0.17)
+    d.via(tap_right, vo_high, LI, MET1)
+    d.hwire(MET1, vo_x, tap_right, vo_high, 0.2)
+    d.via(vo_x, vo_high, MET1, MET2)
+    d.well(tap_left - 0.205, ys[0], tap_right + 0.205, ys[2] + width)
 
     # VDD WELL
-    # Mp row: VO contacts down to the VO bus, XP contacts up to the XP bus, VB pads on top.
-    vo_x = 0.8                                                  # VO spine
-    mp_y = 5.5
-    mp_bus = mp_y - 0.4
+    # Bottom to top: Mp strip, XQ bus, Mp strip and the cascode, XP bus, Ml and the Mb unit, tap.
+    # The Mp strips alternate XP and XQ contacts; XP runs below the lower strip and above the upper.
+    pm_x = 3.6
+    lower_y = 10.6
+    xp_low = lower_y - 0.4
+    xq_bus = lower_y + MP[0] + 1.0
+    upper_y = xq_bus + 0.4
+    xp_high = upper_y + MP[0] + 1.0
+    ml_y = xp_high + 0.4
     items = ["c"]
-    for _ in range(MP_UNITS):
+    for _ in range(MP_UNITS // 2):
         items += [(MP[1], "top"), "c"]
-    x0 = 1.8
-    mp, mp_gates, mp_end = d.strip(x0, mp_y, MP[0], items, "plvt")
-    vb_bus = mp_gates[0][1]
-    xp_bus = mp_y + MP[0] + 1.0
-    for index, cx in enumerate(mp):
-        if index % 2 == 0:
-            d.vwire(LI, cx, mp_y + 0.1, mp_bus, 0.17)
-            d.via(cx, mp_bus, LI, MET1)
-        else:
-            d.vwire(LI, cx, mp_y + MP[0] - 0.1, xp_bus, 0.17)
-            d.via(cx, xp_bus, LI, MET1)
-    d.hwire(MET1, vo_x, mp[-1], mp_bus, 0.2)
-    d.via(vo_x, mp_bus, MET1, MET2)
-    for gx, gy in mp_gates:
-        d.via(gx, gy, LI, MET1)
-    d.hwire(MET1, mp_gates[0][0], RAILS["VB"][0], vb_bus, 0.2)
-    d.via(RAILS["VB"][0], vb_bus, MET1, MET2)
+    xq_cells, xp_low_cells, xp_high_cells = [], [], []
+    for row_y, xp_y, xp_cells in ((lower_y, xp_low, xp_low_cells), (upper_y, xp_high, xp_high_cells)):
+        mp, mp_gates, mp_end = d.strip(pm_x, row_y, MP[0], items, "plvt")
+        for index, cx in enumerate(mp):
+            if index % 2 == 0:
+                d.vwire(LI, cx, row_y + (0.1 if xp_y < row_y else MP[0] - 0.1), xp_y, 0.17)
+                d.via(cx, xp_y, LI, MET1)
+                xp_cells.append(cx)
+            else:
+                d.vwire(LI, cx, row_y + (MP[0] - 0.1 if xq_bus > row_y else 0.1), xq_bus, 0.17)
+                d.via(cx, xq_bus, LI, MET1)
+                xq_cells.append(cx)
+        vb_y = mp_gates[0][1]
+        for gx, gy in mp_gates:
+            d.via(gx, gy, LI, MET1)
+        d.hwire(MET1, mp_gates[0][0], RAILS["VB"][0], vb_y, 0.2)
+        d.via(RAILS["VB"][0], vb_y, MET1, MET2)
+
+    # cascode left of the upper strip: VO to the spine, XQ down to its bus
+    mpc, mpc_gates, _ = d.strip(1.8, upper_y, MPC[0], ["c", (MPC[1], "top"), "c"], "p")
+    for cx in mpc:
+        d.vwire(LI, cx, upper_y + 0.1, xq_bus, 0.17)
+        d.via(cx, xq_bus, LI, MET1)
+    d.hwire(MET1, vo_x, mpc[0], xq_bus, 0.2)
+    d.via(vo_x, xq_bus, MET1, MET2)
+    xq_cells.append(mpc[1])
+    d.hwire(MET1, min(xq_cells), max(xq_cells), xq_bus, 0.2)
 
     # Ml row: XP contacts down, VDD contacts up to the well tap, VC pads on top
-    ml_y = xp_bus + 0.4
     items = ["c"]
     for _ in range(ML_UNITS):
         items += [(ML[1], "top"), "c"]
-    ml, ml_gates, ml_end = d.strip(x0, ml_y, ML[0], items, "p")
+    ml, ml_gates, ml_end = d.strip(pm_x, ml_y, ML[0], items, "p")
     vc_bus = ml_gates[0][1]
     ntap_y = vc_bus + 0.5
     for index, cx in enumerate(ml):
         if index % 2 == 0:
-            d.vwire(LI, cx, ml_y + 0.1, xp_bus, 0.17)
-            d.via(cx, xp_bus, LI, MET1)
+            d.vwire(LI, cx, ml_y + 0.1, xp_high, 0.17)
+            d.via(cx, xp_high, LI, MET1)
+            xp_high_cells.append(cx)
         else:
             d.vwire(LI, cx, ml_y + ML[0] - 0.1, ntap_y, 0.17)
-    xp_cells = [cx for index, cx in enumerate(mp) if index % 2] + [cx for index, cx in enumerate(ml) if index % 2 == 0]
-    d.hwire(MET1, min(xp_cells), max(xp_cells), xp_bus, 0.2)
+    d.hwire(MET1, min(xp_low_cells), max(xp_low_cells), xp_low, 0.2)
+    d.hwire(MET1, min(xp_high_cells), max(xp_high_cells), xp_high, 0.2)
+    d.via(xp_low_cells[0], xp_low, MET1, MET2)
+    d.via(xp_low_cells[0], xp_high, MET1, MET2)
+    d.vwire(MET2, xp_low_cells[0], xp_low, xp_high, 0.2)
     for gx, gy in ml_gates:
         d.via(gx, gy, LI, MET1)
-    d.hwire(MET1, ml_gates[0][0], RAILS["VC"][0], vc_bus, 0.2)
+    pad_x, pad_y = mpc_gates[0]
+    d.via(pad_x, pad_y, LI, MET2)
+    d.vwire(MET2, pad_x, pad_y, vc_bus, 0.2)
+    d.via(pad_x, vc_bus, MET1, MET2)
+    d.hwire(MET1, pad_x, RAILS["VC"][0], vc_bus, 0.2)
     d.via(RAILS["VC"][0], vc_bus, MET1, MET2)
 
     # Mb unit beside Ml: gate pad below, tied to its VS drain in li
-    mb, mb_gates, mb_end = d.strip(ml_end + 1.0, ml_y, MP[0], ["c", (MP[1], "bottom"), "c"], "plvt")
+    mb, mb_gates, mb_end = d.strip(ml_end + 0.8, ml_y, MP[0], ["c", (MP[1], "bottom"), "c"], "plvt")
     d.vwire(LI, mb[0], ml_y + MP[0] - 0.1, ntap_y, 0.17)
     mb_pad = mb_gates[0][1]
     d.vwire(LI, mb[1], ml_y + 0.1, mb_pad, 0.17)
@@ -387,146 +484,68 @@ def receptor(library):
 
     # well tap on VDD
     tap_right = RAILS["VDD"][0] + 0.3
-    d.tap(x0, ntap_y - 0.205, tap_right, ntap_y + 0.205, "n")
+    d.tap(1.8, ntap_y - 0.205, tap_right, ntap_y + 0.205, "n")
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
-    d.well(x0, mp_y, tap_right, ntap_y + 0.205)
-    vdd_well_top = ntap_y + 0.205 + WELL_ENCLOSURE
+    d.well(1.8, lower_y, tap_right, ntap_y + 0.205)
 
-    # VO WELL
-    # Mad's four halves on strips stacked under one poly gate; inner nodes strapped at alternate ends.
-    pitch = MAD[0] + 0.38
-    ya = vdd_well_top + WELL_SPACING + 0.6
-    gate_x = 10.8
-    y_strips = [ya + index * pitch for index in range(4)]
-    own_well = MAD_VFB_WELL == "VFB"
-    if own_well:
-        y_strips[3] = y_strips[2] + MAD[0] + 2 * WELL_ENCLOSURE + WELL_SPACING + 0.1
-    vo_top = y_strips[2 if own_well else 3] + MAD[0]
-    a_items = ["c", (MAR[1], "bottom"), "c", (MAD[1], "bottom"), "c"]
-    d_items = ["c", (MW[1], "top"), "c", (MAD[1], None), "c"]
-    sa, ga, _ = d.strip(gate_x - strip_width(a_items[:3]), y_strips[0], MAD[0], a_items, "p")
-    sb, _, _ = d.strip(gate_x - SD, y_strips[1], MAD[0], ["c", (MAD[1], None), "c"], "p")
-    sc, _, _ = d.strip(gate_x - SD, y_strips[2], MAD[0], ["c", (MAD[1], None), "c"], "p")
-    sd, gd, mad_end = d.strip(gate_x - strip_width(d_items[:3]), y_strips[3], MAD[0], d_items, "p")
-    d.rect(POLY, gate_x, y_strips[0], gate_x + MAD[1], y_strips[3] + MAD[0])
-    half = MAD[0] / 2
-    d.vwire(LI, sa[-1], y_strips[0] + half, y_strips[1] + half, 0.17)   # M1
-    d.vwire(LI, sb[0], y_strips[1] + half, y_strips[2] + half, 0.17)    # MID
-    d.vwire(LI, sc[-1], y_strips[2] + half, y_strips[3] + half, 0.17)   # M3
+    # MIM GRID
+    # Cf's own plate carries VFB, with a tab into the empty spot above it for the VFB hub. Every Ca
+    # unit sits on one VSS plate, and its top plate has exactly one met4 link, so a lost link shows in LVS.
+    cf_x, cf_y = spot(*CF_SPOT)
+    d.mim(cf_x, cf_y, MIM_SIDE, MIM_SIDE, plate=GRID_PLATE)
+    hub_x, hub_y = vfb_x, cf_y + MIM_SIDE + 2.25
+    d.rect(MET3, cf_x - GRID_PLATE, cf_y + MIM_SIDE, hub_x + 0.6, hub_y + 0.4)
+    d.via(hub_x, hub_y, MET2, MET3)
+    d.via(hub_x, hub_y, MET3, MET4)
+    d.vwire(MET2, vfb_x, mfb_gates[0][1], hub_y, 0.2)
 
-    # GAD: replica drain and gate, Mad gate, Mas drain
-    pad_y = ga[0][1]
-    d.vwire(LI, sa[0], y_strips[0] + half, pad_y, 0.17)
-    d.hwire(LI, sa[0], ga[0][0], pad_y, 0.17)
-    d.via(ga[0][0], pad_y, LI, MET1)
-    d.via(ga[1][0], pad_y, LI, MET1)
-    d.hwire(MET1, ga[0][0], gad_x, pad_y, 0.2)
-    d.via(gad_x, pad_y, MET1, MET2)
-    d.vwire(MET2, gad_x, gad_y0, pad_y, 0.2)
+    # Cf's top plate down to the VO spine through an island of met3 in the hub spot
+    island_x, island_y = cf_x + 3.25, cf_y + MIM_SIDE + 6.25
+    d.vwire(MET4, island_x, cf_y + MIM_SIDE - 0.25, island_y, 0.5)
+    d.via(island_x, island_y, MET3, MET4)
+    d.via(island_x, island_y, MET2, MET3)
+    d.hwire(MET2, vo_x, island_x, island_y, 0.2)
+    d.vwire(MET2, vo_x, vo_bus, island_y, 0.2)
 
-    # VO: replica source and Mw source to the well tap, the tap to the VO spine
-    tap_x = sd[0] - 0.75
-    vo_low = pad_y - 0.55
-    d.tap(tap_x - 0.205, y_strips[0], tap_x + 0.205, vo_top, "n")
-    d.vwire(LI, sa[1], y_strips[0] + half, vo_low, 0.17)
-    d.hwire(LI, vo_x, sa[1], vo_low, 0.17)
-    d.vwire(LI, tap_x, vo_low, y_strips[0] + 0.3, 0.17)
-    if own_well:
-        d.vwire(LI, sd[0], y_strips[3] + half, y_strips[2] + half, 0.17)
-        d.hwire(LI, tap_x, sd[0], y_strips[2] + half, 0.17)
-    else:
-        d.hwire(LI, tap_x, sd[0], y_strips[3] + half, 0.17)
-    d.via(vo_x, vo_low, LI, MET2)
-    d.vwire(MET2, vo_x, vo_bus, vo_low, 0.2)
-    d.via(vo_x, vo_bus, MET1, MET2)
-    tap_r = mad_end + 0.5                                       # second tap, for latch-up spacing
-    d.tap(tap_r - 0.205, y_strips[0], tap_r + 0.205, vo_top, "n")
-    d.vwire(LI, tap_r, vo_low, y_strips[0] + 0.3, 0.17)
-    d.via(tap_r, vo_low, LI, MET1)
-    d.hwire(MET1, vo_x, tap_r, vo_low, 0.2)
-    d.well(tap_x - 0.205, y_strips[0], tap_r + 0.205, vo_top)
-    d.rect(PSDM, sd[0] - SD / 2 - IMPLANT, y_strips[0] - IMPLANT, mad_end + IMPLANT, y_strips[3] + MAD[0] + IMPLANT)
+    # Ct in the top spot, its bottom plate out to the CTB pin
+    ct_x, ct_y = spot(*CT_SPOT)
+    ct_x, ct_y = ct_x + (MIM_SIDE - CT_SIDE) / 2, ct_y + (MIM_SIDE - CT_SIDE) / 2
+    d.mim(ct_x, ct_y, CT_SIDE, CT_SIDE, plate=GRID_PLATE)
+    ctb_y = ct_y + CT_SIDE / 2
+    d.rect(MET3, PIN_EDGE, ctb_y - 0.4, ct_x, ctb_y + 0.4)
 
-    # VFB: Mw gate and the shared diffusion of Mad's VFB end, up to Cf's bottom plate
-    vfb_x, vfb_y = sd[1], gd[0][1]
-    d.vwire(LI, vfb_x, y_strips[3] + half, vfb_y, 0.17)
-    d.hwire(LI, gd[0][0], vfb_x, vfb_y, 0.17)
-    d.via(vfb_x, vfb_y, LI, MET3)
-    if own_well:
-        # the VFB-end strip in its own well, tapped at both ends
-        top = y_strips[3] + MAD[0]
-        d.tap(tap_x - 0.205, y_strips[3], tap_x + 0.205, top, "n")
-        d.vwire(LI, tap_x, y_strips[3] + half, vfb_y, 0.17)
-        d.hwire(LI, tap_x, gd[0][0], vfb_y, 0.17)
-        d.tap(tap_r - 0.205, y_strips[3], tap_r + 0.205, top, "n")
-        d.vwire(LI, tap_r, y_strips[3] + half, vfb_y, 0.17)
-        d.via(tap_r, vfb_y, LI, MET1)
-        d.hwire(MET1, vfb_x, tap_r, vfb_y, 0.2)
-        d.well(tap_x - 0.205, y_strips[3] - 0.05, tap_r + 0.205, top + 0.05)   # nwell.1 needs 0.84 um
-    vfb_turn = vdd_well_top + 0.45
-    d.vwire(MET2, vfb_x0, vfb_y0, vfb_turn, 0.2)
-    d.via(vfb_x0, vfb_turn, MET1, MET2)
-    d.hwire(MET1, vfb_x, vfb_x0, vfb_turn, 0.2)
-    d.via(vfb_x, vfb_turn, MET1, MET2)
-    d.vwire(MET2, vfb_x, vfb_turn, vfb_y, 0.2)
+    # VFB bus on met4: hub, Ct, first Ca unit
+    bus_y = spot(*HUB_SPOT)[1] + MIM_SIDE - 0.75
+    d.vwire(MET4, hub_x, hub_y, bus_y, 0.5)
+    d.hwire(MET4, hub_x, spot(*CA_SPOTS[0])[0] + 0.25, bus_y, 0.5)
+    d.vwire(MET4, ct_x + CT_SIDE / 2, bus_y, ct_y + 0.25, 0.5)
 
-    # MIM CAPACITORS
-    # Cf's bottom plate reaches the VFB stack; Ca sits right of it over the devices.
-    # Cf clears the VO wires below it, which would otherwise add to Cf
-    cf_x1 = vfb_x - 0.655
-    cf_y0 = max(vfb_y + 0.25 - CF_SIDE, vo_low + 0.6)
-    cf_y1 = cf_y0 + CF_SIDE
-    cf_x0 = cf_x1 - CF_SIDE
-    d.mim(cf_x0, cf_y0, CF_SIDE, CF_SIDE)
-    d.rect(MET3, cf_x0 - CAPM_BOTTOM, cf_y0 - CAPM_BOTTOM, vfb_x + 0.25, cf_y1 + CAPM_BOTTOM)
-    d.via(vfb_x, vfb_y, MET3, MET4)
-
-    # Ca units on one bottom plate; each top plate has its own met4 strap to the VFB bus
-    ca_x0, ca_y0 = vfb_x + 0.25 + 1.5, 1.4
-    ca_pitch = CA_SIDE + 0.84
-    fit = int((CELL_WIDTH - 0.2 - ca_x0 + 0.84) / ca_pitch)
-    ca_columns = min(math.ceil(math.sqrt(CA_UNITS)), fit)
-    ca_rows = math.ceil(CA_UNITS / ca_columns)
-    bus_x = vfb_x + 0.9
-    strap_ys = []
-    for unit in range(CA_UNITS):
-        column = unit % ca_columns
-        ux = ca_x0 + column * ca_pitch
-        uy = ca_y0 + (unit // ca_columns) * ca_pitch
-        d.mim(ux, uy, CA_SIDE, CA_SIDE, bottom=False)
-        # the first unit of a row hangs on the bus, the others on their left neighbour
-        if column == 0:
-            strap_y = uy + CA_SIDE / 2
-            d.hwire(MET4, bus_x, ux + 0.25, strap_y, 0.5)
-            strap_ys.append(strap_y)
+    # Ca units and their links
+    placed = []
+    for unit, (column, row) in enumerate(CA_SPOTS):
+        ux, uy = spot(column, row)
+        d.mim(ux, uy, MIM_SIDE, MIM_SIDE, bottom=False)
+        if unit == 0:
+            placed.append((column, row))
+            continue
+        if (column - 1, row) in placed:
+            d.rect(MET4, ux - (MIM_PITCH - MIM_SIDE), uy + 3.0, ux, uy + 4.0)
+        elif (column, row - 1) in placed:
+            d.rect(MET4, ux + 3.0, uy - (MIM_PITCH - MIM_SIDE), ux + 4.0, uy)
         else:
-            d.rect(MET4, ux - 0.84, uy, ux, uy + CA_SIDE)
-    ca_x1 = ca_x0 + ca_columns * ca_pitch - 0.84
-    ca_y1 = ca_y0 + ca_rows * ca_pitch - 0.84
-    d.rect(MET3, ca_x0 - CAPM_BOTTOM, 0.3, ca_x1 + CAPM_BOTTOM, ca_y1 + CAPM_BOTTOM)
+            d.rect(MET4, ux + 3.0, uy + MIM_SIDE, ux + 4.0, uy + MIM_PITCH)
+        placed.append((column, row))
+    plate_x0 = GRID_ORIGIN + MIM_PITCH - GRID_PLATE
+    plate_x1 = GRID_ORIGIN + 3 * MIM_PITCH + MIM_SIDE + GRID_PLATE
+    plate_y1 = GRID_ORIGIN + 3 * MIM_PITCH + MIM_SIDE + GRID_PLATE
+    d.rect(MET3, plate_x0, GRID_ORIGIN - GRID_PLATE, plate_x1, plate_y1)
+    for row in range(3):
+        d.via(RAILS["VSS"][0], GRID_ORIGIN + row * MIM_PITCH + MIM_SIDE + (MIM_PITCH - MIM_SIDE) / 2, MET2, MET3)
 
-    ct_x0, ct_y0 = cf_x0, 8.0
-    d.mim(ct_x0, ct_y0, CT_SIDE, CT_SIDE)
-    ctb_y = ct_y0 + CT_SIDE / 2
-    d.rect(MET3, PIN_EDGE, ctb_y - 0.4, ct_x0, ctb_y + 0.4)
-    d.hwire(MET4, ct_x0 + CT_SIDE / 2, bus_x, ctb_y, 0.5)
-
-    # VFB bus on met4 between Cf and Ca
-    d.hwire(MET4, vfb_x, bus_x, vfb_y, 0.5)
-    d.vwire(MET4, bus_x, min(strap_ys + [ctb_y]), max(strap_ys + [vfb_y]), 0.5)
-
-    # Cf's top plate to VO through an island of met3
-    island_y = cf_y0 + CF_SIDE * 0.75
-    d.via(vo_x, island_y, MET2, MET4)
-    d.vwire(MET2, vo_x, vo_low, island_y, 0.2)
-    d.hwire(MET4, vo_x, cf_x0 + 0.25, island_y, 0.5)
-
-    height = max(ca_y1 + 1.04, cf_y1 + CAPM_BOTTOM + 1.2, y_strips[3] + MAD[0] + WELL_ENCLOSURE + 0.7)
-    height = math.ceil(height / 0.2) * 0.2
-    rails(d, height)
+    rails(d, RECEPTOR_HEIGHT)
     pins = {"VO": (MET1, vo_bus - 0.1, vo_bus + 0.1), "PD": (MET1, pd_bus - 0.1, pd_bus + 0.1),
             "CTB": (MET3, ctb_y - 0.4, ctb_y + 0.4)}
-    return cell, height, pins
+    return cell, RECEPTOR_HEIGHT, pins
 
 
 def edge_pins(drawing, pins, y, suffix=""):
@@ -734,7 +753,7 @@ def dummy_cell(library):
     ny = 1.7
     items = ["c"]
     for _ in range(3):
-        items += [(MN[1], None), "c"]
+        items += [(MAS[1], None), "c"]
     nd, _, n_end = d.strip(1.5, ny, MAS[0], items, "n")
     comb_y = d.comb(1.5 + SD, n_end - SD, ny, "bottom", n_end + 0.45)
     for cx in nd:
@@ -744,7 +763,7 @@ def dummy_cell(library):
     # Mp units on VDD, gates joined above
     py = ny + MAS[0] + 1.3
     items = ["c"]
-    for _ in range(MP_UNITS):
+    for _ in range(MP_UNITS // 2):
         items += [(MP[1], None), "c"]
     pd, _, p_end = d.strip(1.8, py, MP[0], items, "plvt")
     ntap_y = py + MP[0] + 0.9
@@ -756,21 +775,21 @@ def dummy_cell(library):
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
     d.well(1.8, py, RAILS["VDD"][0] + 0.3, ntap_y + 0.205)
 
-    # MIM units of Cf's shape, both plates on VSS
+    # MIM units of the grid's shape, both plates on VSS
     my = 1.2
-    units = int((RAILS["VSS"][0] - 2.5) / (CF_SIDE + 0.84))
+    units = int((RAILS["VSS"][0] - 2.5) / (MIM_SIDE + 0.84))
     for unit in range(units):
-        ux = 1.0 + unit * (CF_SIDE + 0.84)
-        d.mim(ux, my, CF_SIDE, CF_SIDE, bottom=False)
+        ux = 1.0 + unit * (MIM_SIDE + 0.84)
+        d.mim(ux, my, MIM_SIDE, MIM_SIDE, bottom=False)
         if unit:
-            d.rect(MET4, ux - 0.84, my, ux, my + CF_SIDE)
-    last = 1.0 + units * (CF_SIDE + 0.84) - 0.84
-    d.rect(MET3, 1.0 - CAPM_BOTTOM, my - CAPM_BOTTOM, RAILS["VSS"][0] + 0.4, my + CF_SIDE + CAPM_BOTTOM)
-    d.rect(MET4, last, my + CF_SIDE / 2 - 0.25, last + 1.5, my + CF_SIDE / 2 + 0.25)
-    d.via(last + 1.2, my + CF_SIDE / 2, MET3, MET4)
-    d.via(RAILS["VSS"][0], my + CF_SIDE / 2, MET2, MET3)
+            d.rect(MET4, ux - 0.84, my, ux, my + MIM_SIDE)
+    last = 1.0 + units * (MIM_SIDE + 0.84) - 0.84
+    d.rect(MET3, 1.0 - CAPM_BOTTOM, my - CAPM_BOTTOM, RAILS["VSS"][0] + 0.4, my + MIM_SIDE + CAPM_BOTTOM)
+    d.rect(MET4, last, my + MIM_SIDE / 2 - 0.25, last + 1.5, my + MIM_SIDE / 2 + 0.25)
+    d.via(last + 1.2, my + MIM_SIDE / 2, MET3, MET4)
+    d.via(RAILS["VSS"][0], my + MIM_SIDE / 2, MET2, MET3)
 
-    height = max(ntap_y + 0.205 + WELL_ENCLOSURE, my + CF_SIDE) + 0.7
+    height = max(ntap_y + 0.205 + WELL_ENCLOSURE, my + MIM_SIDE) + 0.7
     height = math.ceil(height / 0.2) * 0.2
     rails(d, height)
     return cell, height
@@ -865,14 +884,16 @@ def device_test(library):
 def check_parameters():
     """Stop on sizes that the drawing cannot follow without changes to its code."""
     problems = []
-    if MAD_UNITS != 4:
-        problems.append("Mad is drawn as four series halves, one to a strip")
+    if MAD_UNITS != 6:
+        problems.append("Mad is drawn as six series devices, two to a strip")
+    if MP_UNITS % 2:
+        problems.append("Mp is drawn as two equal strips")
+    if len(CA_SPOTS) != CA_UNITS:
+        problems.append("every Ca unit needs its spot in the grid")
     if not MAD[0] == MAR[0] == MW[0]:
         problems.append("Mad, its replica and Mw are drawn at one width")
     if not MF[0] == MFR[0] == MTB[0]:
         problems.append("the filter pair, its replica and the bypass are drawn at one width")
-    if MAD_VFB_WELL not in ("VO", "VFB"):
-        problems.append("the VFB-end strip of Mad sits in a well on VO or on VFB")
     if MB_UNITS != RECEPTORS:
         problems.append("one Mb unit is drawn in each receptor cell")
     if problems:

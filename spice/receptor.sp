@@ -35,23 +35,27 @@ xml3 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 * ADAPTIVE ELEMENT
 * Every pfet here sits in one well on VO. With the well on VDD the body effect left the replica
 * unable to carry its current at the low VO of a dim scene.
-* series pair, each half two L=18 devices (the ss models fail at L=20) at the replica's width, so
-* Isat is 1/18 of the replica (about 70 fA, 1.4 pS).
+* series pair, each half three L=12 devices at the replica's width, so Isat is 1/18 of the replica
+* (about 70 fA, 1.4 pS). No device is longer than 18 um because the ss models fail at L=20.
 * Every p+ in this well is a junction to VO of about 1.65 pS per um of sidewall (pd minus the gate
-* edge) at ff_hot, which a falling step forward-biases. The four gates share one strip: the inner
-* nodes are uncontacted 0.42 x 0.3 um diffusions, split between the two devices (ad 0.063, pd 0.72
-* each), and only VFB is contacted.
-xmad1 VO GAD M1 VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.063 pd=1.42 ps=0.72
-xmad2 M1 GAD MID VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.063 as=0.063 pd=0.72 ps=0.72
-xmad3 MID GAD M3 VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.063 as=0.063 pd=0.72 ps=0.72
-xmad4 M3 GAD VFB VO sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.063 as=0.122 pd=0.72 ps=1.42
+* edge) at ff_hot, which a falling step forward-biases. The 72 um of gate do not fit the 35 um cell
+* in one strip, so they run two to a strip on three strips. Inside a strip the inner node is an
+* uncontacted 0.42 x 0.3 um diffusion split between the two devices (ad 0.063, pd 0.72 each); M2
+* and M4 join two strips through a contacted end diffusion on each (ad 0.122, pd 1.42 each). The VO
+* end is shared with the replica and the VFB end with xmw1, each between two gates.
+xmad1 VO GAD M1 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0 as=0.063 pd=0.42 ps=0.72
+xmad2 M1 GAD M2 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.063 as=0.122 pd=0.72 ps=1.42
+xmad3 M2 GAD MID VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.063 pd=1.42 ps=0.72
+xmad4 MID GAD M4 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.063 as=0.122 pd=0.72 ps=1.42
+xmad5 M4 GAD M5 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.063 pd=1.42 ps=0.72
+xmad6 M5 GAD VFB VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.063 as=0.122 pd=0.72 ps=1.0
 * gate replica, holds GAD a fixed Vsg below VO; equal width because narrow pfets do not scale with W
 xmar GAD GAD VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * unit sink on the pA reference
 xmas GAD VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Weak diode for large rising steps, where the pair saturates: test entry from the dark raises every
 * photocurrent by 11 e-folds. Its gate on VFB over the well on VO is capacitance beside Cf, so L=1
-* keeps it near 1.2 fF. The drain shares the VFB diffusion of xmad4 and carries only its gate edge.
+* keeps it near 1.2 fF. The drain shares the VFB diffusion of xmad6 and carries only its gate edge.
 xmw1 VFB VFB VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.122 pd=0.42 ps=1.42
 
 * CAPACITIVE DIVIDER
