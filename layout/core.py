@@ -251,9 +251,11 @@ class Drawing:
 
 # RAILS
 # Straight met2 rails along the column, over the devices; x of each centre and its width.
+# TE runs outermost, beside VDD alone: see the note on TE in the layout notes.
 RAILS = {"VSS": (28.9, 0.8), "VS": (30.0, 0.4), "VB": (30.8, 0.4), "VC": (31.6, 0.4),
-         "VNS": (32.4, 0.4), "TE": (33.2, 0.4), "VDD": (34.2, 0.8)}
+         "VNS": (32.4, 0.4), "VDD": (33.3, 0.8), "TE": (34.3, 0.4)}
 CELL_WIDTH = 35.0
+WELL_RIGHT = 34.6             # right end of the taps and wells that reach the VDD rail
 PIN_EDGE = 0.0
 
 
@@ -474,16 +476,16 @@ def receptor(library):
     d.hwire(MET1, pad_x, RAILS["VC"][0], vc_bus, 0.2)
     d.via(RAILS["VC"][0], vc_bus, MET1, MET2)
 
-    # Mb unit beside Ml: gate pad below, tied to its VS drain in li
+    # Mb unit beside Ml: VS drain on its left, next to the VS rail, tied to the gate pad below
     mb, mb_gates, mb_end = d.strip(ml_end + 0.8, ml_y, MP[0], ["c", (MP[1], "bottom"), "c"], "plvt")
-    d.vwire(LI, mb[0], ml_y + MP[0] - 0.1, ntap_y, 0.17)
+    d.vwire(LI, mb[1], ml_y + MP[0] - 0.1, ntap_y, 0.17)
     mb_pad = mb_gates[0][1]
-    d.vwire(LI, mb[1], ml_y + 0.1, mb_pad, 0.17)
-    d.hwire(LI, mb_gates[0][0], mb[1], mb_pad, 0.17)
-    to_rail(d, "VS", mb[1], mb_pad)
+    d.vwire(LI, mb[0], ml_y + 0.1, mb_pad, 0.17)
+    d.hwire(LI, mb[0], mb_gates[0][0], mb_pad, 0.17)
+    to_rail(d, "VS", mb[0], mb_pad)
 
     # well tap on VDD
-    tap_right = RAILS["VDD"][0] + 0.3
+    tap_right = WELL_RIGHT
     d.tap(1.8, ntap_y - 0.205, tap_right, ntap_y + 0.205, "n")
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
     d.well(1.8, lower_y, tap_right, ntap_y + 0.205)
@@ -653,9 +655,9 @@ def bias_cell(library):
     d.vwire(LI, fl[1], fy + 0.2, vb_y, 0.17)
     to_rail(d, "VB", fl[1], vb_y)
     ftap_y = vb_y + 0.6
-    d.tap(1.0, ftap_y - 0.205, RAILS["VDD"][0] + 0.3, ftap_y + 0.205, "n")
+    d.tap(1.0, ftap_y - 0.205, WELL_RIGHT, ftap_y + 0.205, "n")
     d.via(RAILS[FILTER_WELL][0], ftap_y, LI, MET2)
-    d.well(1.0, fy, RAILS["VDD"][0] + 0.3, ftap_y + 0.205)
+    d.well(1.0, fy, WELL_RIGHT, ftap_y + 0.205)
     filter_top = ftap_y + 0.205 + WELL_ENCLOSURE
 
     # TEB from the inverter to the bypass gate and up to the inverter's pfet
@@ -719,9 +721,9 @@ def bias_cell(library):
     d.via(teb_x2, teb_turn, MET1, MET2)
     d.vwire(MET2, teb_x2, teb_turn, mtp_y + MTP[0] + 0.4, 0.2)
 
-    d.tap(1.0, ntap_y - 0.205, RAILS["VDD"][0] + 0.3, ntap_y + 0.205, "n")
+    d.tap(1.0, ntap_y - 0.205, WELL_RIGHT, ntap_y + 0.205, "n")
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
-    d.well(1.0, cy0, RAILS["VDD"][0] + 0.3, ntap_y + 0.205)
+    d.well(1.0, cy0, WELL_RIGHT, ntap_y + 0.205)
 
     # HOLD CAPACITOR Cb: VB below on met3, VDD above on met4
     cb_x, cb_y = 1.0, 1.2
@@ -771,9 +773,9 @@ def dummy_cell(library):
     for cx in pd:
         d.vwire(LI, cx, py + 0.2, ntap_y, 0.17)
     d.vwire(LI, p_end + 0.45, comb_y, ntap_y, 0.17)
-    d.tap(1.8, ntap_y - 0.205, RAILS["VDD"][0] + 0.3, ntap_y + 0.205, "n")
+    d.tap(1.8, ntap_y - 0.205, WELL_RIGHT, ntap_y + 0.205, "n")
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
-    d.well(1.8, py, RAILS["VDD"][0] + 0.3, ntap_y + 0.205)
+    d.well(1.8, py, WELL_RIGHT, ntap_y + 0.205)
 
     # MIM units of the grid's shape, both plates on VSS
     my = 1.2
