@@ -4,7 +4,7 @@ Drawn core
 The core is the eight receptors and the shared bias block, drawn by ``layout/core.py`` with gdstk
 into ``build/gds/core.gds`` (``make layout``). slowbias, testbias, mux8, the buffer and the logic stay
 schematic cells at the column level, and VNS is a port of the core. The column is 35.0 um wide and
-206.0 um tall.
+326.4 um tall.
 
 .. image:: core_layout.png
 
@@ -14,24 +14,21 @@ bias block on the right and the rails along the top.
 Floorplan
 ---------
 
-From the bottom of the column up, we place the bias cell (24.4 um), a dummy row (7.6 um), the eight
-receptor cells at a pitch of 20.8 um and a second dummy row. The receptor cell is drawn once and
+From the bottom of the column up, we place the bias cell (28.4 um), a dummy row (9.0 um), the eight
+receptor cells at a pitch of 35.0 um and a second dummy row. The receptor cell is drawn once and
 placed eight times.
 
 - Seven straight met2 rails run the full height of the column over the devices. Local wiring uses
   li and met1 across the rails and met2 for the few vertical runs inside a cell.
 - Each receptor cell holds one Mb unit (one of ``xmb1`` to ``xmb8``) beside Ml in its VDD well, so
   every Mp mirrors the mean of the eight units.
-- Ca, Cf and Ct are cap_mim_m3_1 over the devices. Ca is drawn as ``CA_UNITS`` squares of side
-  ``CA_SIDE`` on one VSS plate, and every unit has its own met4 link to the VFB bus or to its left
-  neighbour, so a unit that loses its link shows up in LVS. Cf is one square of ``CF_SIDE``, and Ct a
-  square of ``CT_SIDE``.
-- Mad and its replica sit in one well on VO. With ``MAD_VFB_WELL = "VFB"`` the strip of xmad4 and
-  xmw1 moves into its own well on VFB, 1.3 um higher. The filter pair, its replica and the bypass sit
-  in one well on ``FILTER_WELL`` (VDD or VS). Mp, Ml and Mb share
-  the receptor's VDD well, and the clamp replica and the test inverter's pfet share the bias cell's.
-- Each dummy row holds three nfets and six Mp units with every terminal on its supply, and four
-  MIM units of Cf's shape with both plates on VSS. LVS drops them as shorted devices.
+- Cf, Ct and the eleven Ca units sit on met3 and met4 over the devices, in a 4 x 4 grid of 7 um
+  spots at 8.5 um pitch.
+- Mad, its replica and Mw sit in one well on VO. The filter pair, its replica and the bypass sit in
+  one well on VS. Mp, the cascode, Ml and Mb share the receptor's VDD well, and the clamp replica and
+  the test inverter's pfet share the bias cell's.
+- Each dummy row holds three nfets, five Mp units and three MIM units of the grid's shape, with every
+  terminal on its supply. LVS drops them as shorted devices.
 
 Rails and ports:
 
@@ -43,72 +40,122 @@ VS            met2, x = 30.0  internal, not a port
 VB            met2, x = 30.8  internal, not a port
 VC            met2, x = 31.6  internal, not a port
 VNS           met2, x = 32.4  port
-TE            met2, x = 33.2  port
-VDD           met2, x = 34.2  0.8 um wide
+VDD           met2, x = 33.3  0.8 um wide
+TE            met2, x = 34.3  port
 VO0 to VO7    met1, x = 0     1.25 um above the bottom of receptor cell i
 PD0 to PD7    met1, x = 0     3.935 um above the bottom of receptor cell i
-CTB0 to CTB7  met3, x = 0     9.0 um above the bottom of receptor cell i
+CTB0 to CTB7  met3, x = 0     30.25 um above the bottom of receptor cell i
 ============  ==============  ============================================
+
+TE is the outermost rail and has VDD as its only neighbour. In the benches TE is held low through
+1 kOhm and 2 pF, and any coupling from it to a bias net that moves after a light step made the
+transient collapse to nanosecond steps (see the design-failure notes). For the same reason Mb's VS
+drain faces the VS rail, so its strap does not pass under TE.
+
+Receptor cell
+-------------
+
+From the bottom of the cell up, the devices are the substrate tap, the nfet row (Cm as two fingers,
+Mfb, Mn and Mas, with their gate pads on the PD bus), the well on VO with the adaptive element, and
+the VDD well. In the VDD well the two Mp strips of five units each share an XQ bus between them and
+have their XP contacts below the lower strip and above the upper one. The cascode sits at the left
+end of the upper strip, and Ml, Mb and the well tap form the top row.
+
+The MIM grid fills the cell above the devices:
+
+======  =======  =======  =======  =======
+Row     Col. 0   Col. 1   Col. 2   Col. 3
+======  =======  =======  =======  =======
+3       Ct       Ca       Ca       empty
+2       hub      Ca       Ca       Ca
+1       Cf       Ca       Ca       Ca
+0       empty    Ca       Ca       Ca
+======  =======  =======  =======  =======
+
+- Cf has its own plate on VFB, with a tab into the hub spot above it. The hub carries the VFB via
+  stack from the met2 spine up to the met4 bus, and VO reaches Cf's top plate through an island of
+  met3 in the same spot.
+- Ct is a 2.5 um square in the middle of its spot, and its plate runs out to the CTB pin.
+- The Ca units share one VSS plate. Each top plate has exactly one met4 link, to the bus or to a
+  neighbour nearer the bus, so a unit that loses its link shows up in LVS.
+- Plates around Cf and Ct overhang their capm by 0.15 um, so that the 1.5 um gap keeps Magic's
+  1.34 um between a capm and unrelated met3.
 
 Series stacks
 -------------
 
-Mad's four L=18 um halves do not fit two to a strip inside 35 um (36.9 um with their end contacts),
-so each half has its own strip under one shared poly gate, and the inner nodes M1, MID and M3 are
-contacted diffusions joined by li at alternate ends. That is the junction count the receptor's
-netlist already assumes. The bias filter's MIDF and the uncontacted nodes of the Ib0 sink and of the
-clamp replica are 0.3 um long. Read back from the extracted netlist (``signoff extract
-signoff/core.toml core``), the p+ perimeter on each node is:
+Mad's 72 um of gate do not fit the 35 um cell in one strip, so it is six L=12 um devices, two to a
+strip on three strips under two shared poly columns. The strips turn at alternate ends, so only M2
+and M4 are contacted inner nodes, joined in li. VO and VFB are each shared between two gates: VO with
+the replica, VFB with Mw. The bias filter's MIDF and the inner nodes of the Ib0 sink and of the clamp
+replica are uncontacted 0.3 um diffusions. Read back from the extracted netlist (``signoff extract
+signoff/core.toml core``), the diffusion perimeter on each node, gate edges included, is:
 
-=========================  ============  ==================================
-Node                       Perimeter     Devices
-=========================  ============  ==================================
-VFB, in the well on VO     1.42 um       xmad4 and xmw1 share one diffusion
-M1, MID, M3 of Mad         2 x 1.42 um   each
-VB, in the well on VDD     1.42 um       xmf1 and xmtb share one diffusion
-MIDF                       1.44 um       uncontacted, 0.72 um on each device
-PD (n+)                    2.26 um       xmfb source
-=========================  ============  ==================================
+=====================  =========  =============================================
+Node                   pd (um)    Diffusion
+=====================  =========  =============================================
+VFB                    1.42       p+ in the well on VO, shared by xmad6 and xmw1
+M1, MID, M5            1.44 each  p+, uncontacted, inside a strip
+M2, M4                 2.84 each  p+, two contacted strip ends
+VB                     1.42       p+ in the well on VS, shared by xmf1 and xmtb
+MIDF                   1.44       p+ in the well on VS, uncontacted
+PD                     2.26       n+, the Mfb source
+=====================  =========  =============================================
+
+Without the gate edges the p+ sidewall is 0.58 um on VFB and on VB, 0.6 um on each uncontacted node
+and 2.0 um on M2 and M4.
 
 Parameters
 ----------
 
 Every size and count at the top of ``layout/core.py`` is copied from ``spice/receptor.sp`` and
 ``spice/bias.sp`` and must follow them. The drawing derives its positions from them, but a few
-assumptions hold only for the present netlists: Mad is exactly four series halves at one per strip,
-Cf is one unit, the Mfloor units are drawn as two fingers each and Mi as eight, and the clamp replica
-runs three units to a strip. The script stops with a message when a change breaks one of these.
-Both well options (the VFB-end strip on VFB, the filter well on VS) pass DRC and LVS against a scratch
-copy of the netlists with those bulks changed. The Ca units are laid out in as many columns as fit the cell width (three
-for 5 um units), and the cell grows in height to hold them.
+assumptions hold only for the present netlists: Mad is six devices at two per strip, Mp is two equal
+strips, the grid holds Cf, Ct and eleven Ca units, the Mfloor units are drawn as two fingers each and
+Mi as eight, and the clamp replica runs three units to a strip. The script stops with a message when
+a change breaks one of these.
 
 Results
 -------
 
-All figures come from the extracted layout unless noted, in the run ``signoff run
-signoff/core.toml`` (13 s on this machine), which passed with zero DRC errors in both decks, an LVS
-match and the planted fault ``ca_unit_open`` caught by LVS. The row ``core_gain`` reads the eight
-outputs of the core_step bench:
+All figures come from the extracted layout unless noted. The run ``signoff run signoff/core.toml``
+(13 s on this machine) passed with zero DRC errors in both decks, an LVS match and the planted fault
+``ca_unit_open`` caught by LVS. The row ``core_gain`` reads the eight outputs of the core_step bench:
 
-=========  ===============  =================  ===================
-Corner     ibg              Gain (V/e-fold)    Overshoot (%)
-=========  ===============  =================  ===================
-tt         10 pA            0.290              1.4
-tt         100 nA           0.484              1.3
-ss_cold    10 pA            0.266              0.7
-ss_cold    100 nA           0.454              0.06
-ff_hot     10 pA            0.302              0.26
-ff_hot     100 nA           0.495              0.10
-=========  ===============  =================  ===================
+=========  ======  ===============  =============
+Corner     ibg     Gain (V/e-fold)  Overshoot (%)
+=========  ======  ===============  =============
+tt         10 pA   0.359            2.8
+tt         100 nA  0.519            0.67
+ss_cold    10 pA   0.329            0.71
+ss_cold    100 nA  0.495            0.04
+ff_hot     10 pA   0.379            2.7
+ff_hot     100 nA  0.531            0.42
+=========  ======  ===============  =============
 
-The same bench on the schematic without wire loads (``signoff sim signoff/core.toml core_step
---corner tt --schematic``) reads 0.324 at 10 pA and 0.495 at 100 nA. The extracted gain at 10 pA is
-lower by 10%, mostly because Magic extracts 5.5 fF between VO and VFB beside Cf's 53 fF. A lone
-5 x 5 um MIM in the device test cell already carries 2.4 fF of fringe between its plates, and the
-rest comes from the VO well and wiring under VFB. That is 10% of Cf against the 2% that the
-architecture budgets, so Cf must either count it or be shielded from it. VFB also sees 36 fF to VSS
-(5% of Ca). One Cm finger carries 4.34 um2 and 29.2 um of n+ on VO in the extracted netlist, which
-is more than the drawn n+ on VO, so Magic seems to add the n+ taps of the VO well to it.
+The same bench on the schematic (``signoff sim signoff/core.toml core_step --corner tt
+--schematic``) reads 0.364 at 10 pA and 0.518 at 100 nA.
+
+Magic extracts 7.2 fF between VO and VFB beside Cf's 102 fF. A lone 7 um unit extracted alone
+already carries 4.5 fF between its plates, which every unit of Cf, Ca and Ct carries in proportion
+to its area, so the ratios hold. The other 2.7 fF come from the wiring, which is 2.7% of Cf against
+the 2% that the architecture budgets. VFB also sees 67 fF to VSS, 49 fF of it from the Ca units' own
+term.
+
+Column on the extracted core
+----------------------------
+
+With the core's layout listed in ``signoff/sulith.toml``, every column bench simulates this
+extracted core. At tt (``signoff sim signoff/sulith.toml BENCH --corner tt``):
+
+- step: each background from 1 pA to 100 nA runs in 17 to 32 s, with gains of 0.357 to 0.523
+  V/e-fold.
+- ac: the -3 dB corner at 10 pA is 616 Hz, against 781 Hz on the schematic. With the core's
+  coupling capacitors removed from a scratch copy of the deck it reads 815 Hz. The 0.57 fF that
+  Magic finds between PD and VO, beside Cm's 0.5 to 1 fF, alone costs 7%.
+- testmode: the bench probes VFB as ``xdut.xcore.xr0.vfb``, which the extracted core names
+  ``xr0_vfb``, so the run is void. A scratch copy of the deck with that name reads a step error of
+  5.6 to 5.7% and a loop gain of 31.
 
 Checks
 ------
@@ -116,4 +163,8 @@ Checks
 ``layout/devtest.toml`` checks the drawing functions on one of each device and one MIM unit
 (``python3 layout/core.py --test``, then ``signoff run layout/devtest.toml --only drc,lvs``). It stays
 outside ``signoff/`` and CI. Not run on the layout yet: antenna and density rules (signoff runs
-neither on this cell), mismatch, and any bench of the column on the extracted core.
+neither on this cell), mismatch, and the column benches at ss_cold and ff_hot other than ac.
+
+Planted fault ``ca_unit_open``: the last unit of Ca keeps its capacitor but loses the met4 link of
+its top plate, so in every receptor cell that unit hangs unconnected. LVS against the core's
+schematic must catch it.
