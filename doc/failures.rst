@@ -256,3 +256,19 @@ eight outputs). At tt two SEL edges did not advance the selection, and at ff_hot
 it by two. The test step row judges AOUT only, so it does not show this, and at tt and ff_hot some
 receptors were never tested. The loop gain is therefore read on receptor 0, which TE selects. Open,
 cause not investigated.
+
+Transient stalled after a light step on the extracted core
+----------------------------------------------------------
+On the extracted core the core_step bench at ff_hot and 10 pA took 598 s, against about 10 s for the
+other five points (``signoff run signoff/core.toml``, first cut of the 35 um receptor cell). After
+the light step at 2 ms the time step fell to a few ns from 2.0136 ms on, while no node moved by more
+than 0.1 mV. The node that held it was TE, which the bench ties low through 1 kOhm and 2 pF. Magic
+coupled it by 24.7 fF to VNS, whose rail ran beside TE's, and by 1.6 fF to VS, through Mb's VS strap
+under the TE rail. TE sat at 12 pV and moved by about 0.1 pV from one step to the next, and with
+abstol at 1e-16 A that is enough current in its 2 pF to fail the truncation check at every step.
+Scratch copies of the deck ran to 2.5 ms in 5 s without TE's coupling capacitors, and stalled again
+with the coupling to VS alone. Fix: TE is the outermost rail, beside VDD only, and Mb's VS drain faces
+the VS rail. TE now sees 1.4 fF to VNS and 0.5 fF to VS, the six points of the row run in 10 s, and
+the column's step bench at tt runs each background in 17 to 32 s (extracted). The previous drawing
+had the same rail order, and its column step bench stalled at the single-receptor step at 80 ms at
+tt. That drawing was not rerun, so its cause is likely the same but not shown.
