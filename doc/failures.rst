@@ -2,9 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, the cause and the fix, and names the run. Every run was on the
-schematic unless the note names the extracted core. "Scratch run" means an early deck of the core with an ideal stand-in for the pA reference,
-which was not kept; the sign-off benches named here are those in ``benches/``, run with
-``signoff sim`` or ``signoff run``.
+schematic unless the note names the extracted core. "Scratch run" means an early deck of the core
+with an ideal stand-in for the pA reference, which was not kept; the sign-off benches named here are
+those in ``benches/``, run with ``signoff sim`` or ``signoff run``.
 
 Adaptive element stalled at low VO
 ----------------------------------
