@@ -103,7 +103,11 @@ PD                     2.26       n+, the Mfb source
 =====================  =========  =============================================
 
 Without the gate edges the p+ sidewall is 0.58 um on VFB and on VB, 0.6 um on each uncontacted node
-and 2.0 um on M2 and M4.
+and 2.0 um on M2 and M4. The two contacted nodes cost the adaptive element some time constant at
+ff_hot. The slow-element block run on the schematic (``tools/blockrun.py`` on
+``benches/blocks/slow_elements.tpl``, gmin 1e-16) reads tau_a of 105 ms rising and 25.7 ms falling at
+tt, and 39.2 ms and 12.3 ms at ff_hot, against 41.1 ms and 13.5 ms with four L=18 um devices in one
+strip.
 
 Parameters
 ----------
@@ -152,7 +156,8 @@ extracted core. At tt (``signoff sim signoff/sulith.toml BENCH --corner tt``):
   V/e-fold.
 - ac: the -3 dB corner at 10 pA is 616 Hz, against 781 Hz on the schematic. With the core's
   coupling capacitors removed from a scratch copy of the deck it reads 815 Hz. The 0.57 fF that
-  Magic finds between PD and VO, beside Cm's 0.5 to 1 fF, alone costs 7%.
+  Magic finds between PD and VO, beside Cm's 0.5 to 1 fF, alone costs 7%. At ss_cold and ff_hot the
+  extracted core reads 474 Hz and 1269 Hz.
 - testmode: the bench probes VFB as ``xdut.xcore.xr0.vfb``, which the extracted core names
   ``xr0_vfb``, so the run is void. A scratch copy of the deck with that name reads a step error of
   5.6 to 5.7% and a loop gain of 31.
