@@ -160,7 +160,8 @@ extracted core. At tt (``signoff sim signoff/sulith.toml BENCH --corner tt``):
   extracted core reads 474 Hz and 1269 Hz.
 - testmode: the bench probes VFB as ``xdut.xcore.xr0.vfb``, which the extracted core names
   ``xr0_vfb``, so the run is void. A scratch copy of the deck with that name reads a step error of
-  5.6 to 5.7% and a loop gain of 31.
+  5.6 to 5.7% and a loop gain of 31, against 4.2 to 4.3% and 30 on the schematic. The difference is
+  mostly the wiring between VO and VFB, which Cf counts and Ct does not.
 
 Checks
 ------
