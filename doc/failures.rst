@@ -272,3 +272,13 @@ the VS rail. TE now sees 1.4 fF to VNS and 0.5 fF to VS, the six points of the r
 the column's step bench at tt runs each background in 17 to 32 s (extracted). The previous drawing
 had the same rail order, and its column step bench stalled at the single-receptor step at 80 ms at
 tt. That drawing was not rerun, so its cause is likely the same but not shown.
+
+The column's step bench on the extracted core still stalls at ff_hot and 100 nA, 8 us after the
+falling step of receptor 0 at 120 ms (``signoff sim signoff/sulith.toml step --corner ff_hot --at
+ibg=1e-7``, stopped after 372 s; 12 s on the schematic). The tester pin holds TE through the same
+1 kOhm and 2 pF, and the core still couples TE by 1.2 fF to VB, 0.5 fF to VS and 1.4 fF to VNS.
+Scratch copies of the run finish in 13 to 16 s without the core's TE capacitors, with the pin's
+capacitance at 2 fF, or with abstol at 1e-14 A, and take 39 s with only the coupling to VB. A met2
+shield on VSS between the test inverter's TE line and Cb's VB plate lowered TE to VB to 0.85 fF and
+did not help, so it was not kept. Open: the stall comes from the truncation check on the pin's 2 pF at
+abstol 1e-16 A, and no drawing removes every femtofarad from TE.

@@ -153,7 +153,9 @@ With the core's layout listed in ``signoff/sulith.toml``, every column bench sim
 extracted core. At tt (``signoff sim signoff/sulith.toml BENCH --corner tt``):
 
 - step: each background from 1 pA to 100 nA runs in 17 to 32 s, with gains of 0.357 to 0.523
-  V/e-fold.
+  V/e-fold. At ff_hot the 10 pA point runs in 70 s (0.340 to 0.376 V/e-fold, overshoot up to
+  11.8%), and at ss_cold the 100 nA point in 18 s (0.484 to 0.499 V/e-fold). At ff_hot and 100 nA
+  the transient stalls after the single-receptor step at 120 ms (see the design-failure notes).
 - ac: the -3 dB corner at 10 pA is 616 Hz, against 781 Hz on the schematic. With the core's
   coupling capacitors removed from a scratch copy of the deck it reads 815 Hz. The 0.57 fF that
   Magic finds between PD and VO, beside Cm's 0.5 to 1 fF, alone costs 7%. At ss_cold and ff_hot the
@@ -169,7 +171,8 @@ Checks
 ``layout/devtest.toml`` checks the drawing functions on one of each device and one MIM unit
 (``python3 layout/core.py --test``, then ``signoff run layout/devtest.toml --only drc,lvs``). It stays
 outside ``signoff/`` and CI. Not run on the layout yet: antenna and density rules (signoff runs
-neither on this cell), mismatch, and the column benches at ss_cold and ff_hot other than ac.
+neither on this cell), mismatch, the idle, noise, ramp, buffer, column and spread benches on the
+extracted core, and the step bench at ss_cold and ff_hot beyond the points above.
 
 Planted fault ``ca_unit_open``: the last unit of Ca keeps its capacitor but loses the met4 link of
 its top plate, so in every receptor cell that unit hangs unconnected. LVS against the core's
