@@ -2,9 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, the cause and the fix, and names the run. Every run was on the
-schematic. "Scratch run" means an early deck of the core with an ideal stand-in for the pA reference,
-which was not kept; the sign-off benches named here are those in ``benches/``, run with
-``signoff sim`` or ``signoff run``.
+schematic unless the note names the extracted core. "Scratch run" means an early deck of the core
+with an ideal stand-in for the pA reference, which was not kept; the sign-off benches named here are
+those in ``benches/``, run with ``signoff sim`` or ``signoff run``.
 
 Adaptive element stalled at low VO
 ----------------------------------
@@ -292,3 +292,29 @@ limiter's 32 mV (scratch operating point of the core). With VB at VDD it would s
 no level shift under Mb's drain can take more than 14% off, and more floor current only adds to it.
 Not fixed: it costs supply current at ff_hot only (8.7 nA for the core in the dark, dark start-up
 block run). Open: an Mp unit of higher threshold would remove it.
+
+Transient stalled after a light step on the extracted core
+----------------------------------------------------------
+On the extracted core the core_step bench at ff_hot and 10 pA took 598 s, against about 10 s for the
+other five points (``signoff run signoff/core.toml``, first cut of the 35 um receptor cell). After
+the light step at 2 ms the time step fell to a few ns from 2.0136 ms on, while no node moved by more
+than 0.1 mV. The node that held it was TE, which the bench ties low through 1 kOhm and 2 pF. Magic
+coupled it by 24.7 fF to VNS, whose rail ran beside TE's, and by 1.6 fF to VS, through Mb's VS strap
+under the TE rail. TE sat at 12 pV and moved by about 0.1 pV from one step to the next, and with
+abstol at 1e-16 A that is enough current in its 2 pF to fail the truncation check at every step.
+Scratch copies of the deck ran to 2.5 ms in 5 s without TE's coupling capacitors, and stalled again
+with the coupling to VS alone. Fix: TE is the outermost rail, beside VDD only, and Mb's VS drain faces
+the VS rail. TE now sees 1.4 fF to VNS and 0.5 fF to VS, the six points of the row run in 10 s, and
+the column's step bench at tt runs each background in 17 to 32 s (extracted). The previous drawing
+had the same rail order, and its column step bench stalled at the single-receptor step at 80 ms at
+tt. That drawing was not rerun, so its cause is likely the same but not shown.
+
+The column's step bench on the extracted core still stalls at ff_hot and 100 nA, 8 us after the
+falling step of receptor 0 at 120 ms (``signoff sim signoff/sulith.toml step --corner ff_hot --at
+ibg=1e-7``, stopped after 372 s; 12 s on the schematic). The tester pin holds TE through the same
+1 kOhm and 2 pF, and the core still couples TE by 1.2 fF to VB, 0.5 fF to VS and 1.4 fF to VNS.
+Scratch copies of the run finish in 13 to 16 s without the core's TE capacitors, with the pin's
+capacitance at 2 fF, or with abstol at 1e-14 A, and take 39 s with only the coupling to VB. A met2
+shield on VSS between the test inverter's TE line and Cb's VB plate lowered TE to VB to 0.85 fF and
+did not help, so it was not kept. Open: the stall comes from the truncation check on the pin's 2 pF at
+abstol 1e-16 A, and no drawing removes every femtofarad from TE.
