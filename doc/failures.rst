@@ -318,3 +318,14 @@ capacitance at 2 fF, or with abstol at 1e-14 A, and take 39 s with only the coup
 shield on VSS between the test inverter's TE line and Cb's VB plate lowered TE to VB to 0.85 fF and
 did not help, so it was not kept. Open: the stall comes from the truncation check on the pin's 2 pF at
 abstol 1e-16 A, and no drawing removes every femtofarad from TE.
+
+Bias filter pair at L=18 did not fit the bias cell
+--------------------------------------------------
+With xmf1 and xmf2 lengthened from 12.8 um to 18 um, the filter's single strip (VS, xmtb, VB, xmf1,
+MIDF, xmf2, VS, xmfr, GF) grew to 42.5 um and ran past the 35 um bias cell. ``signoff run
+signoff/core.toml`` failed DRC (nwell.1, diff/tap.11 and poly.5 around x = 39 to 43 um) and LVS,
+where the well on VS merged with other nets. Fix: the pair sits one device to a strip on two strips
+under one shared poly column, with the bypass and the replica at the left ends and MIDF contacted at
+the right ends and joined in li. VB keeps its single diffusion between xmtb and xmf1. MIDF now reads
+ad=0.122 and pd=1.42 on each side in the extracted netlist, against 0.063 and 0.72 when it was an
+uncontacted 0.3 um diffusion. The same run then passed, and the core kept its size.

@@ -81,14 +81,39 @@ Row     Col. 0   Col. 1   Col. 2   Col. 3
 - Plates around Cf and Ct overhang their capm by 0.15 um, so that the 1.5 um gap keeps Magic's
   1.34 um between a capm and unrelated met3.
 
+Bias cell
+---------
+
+From the bottom of the cell up, the bias cell holds the substrate tap, the nfet row (the test
+inverter's nfet, the four floor sinks as eight fingers and Mi as eight fingers, with their gates
+joined in poly above the strips), the Ib0 sink, the well on VS with the bias filter, and the VDD well
+with the clamp replica and the test inverter's pfet. Cb lies over the devices on met3 and met4.
+
+The filter pair's two L=18 um gates do not fit the cell in one strip, so xmf1 and xmf2 sit one to a
+strip on two strips under one shared poly column, which carries the GF pad above the upper strip.
+The strips are:
+
+=====  ==========================================
+Strip  Left to right
+=====  ==========================================
+Upper  GF, xmfr, VS, xmf2, MIDF
+Lower  VS, xmtb, VB, xmf1, MIDF
+=====  ==========================================
+
+- MIDF is contacted at the right end of both strips and joined in li between them.
+- VB stays one p+ diffusion between xmtb and xmf1, and runs on met1 to its rail.
+- The two VS diffusions are joined on met1 and run to the VS rail, and the well tap above the strips
+  ties the well to VS.
+- The bypass gate has its pad below the lower strip, where TEB arrives from the inverter.
+
 Series stacks
 -------------
 
 Mad's 72 um of gate do not fit the 35 um cell in one strip, so it is six L=12 um devices, two to a
 strip on three strips under two shared poly columns. The strips turn at alternate ends, so only M2
 and M4 are contacted inner nodes, joined in li. VO and VFB are each shared between two gates: VO with
-the replica, VFB with Mw. The bias filter's MIDF and the inner nodes of the Ib0 sink and of the clamp
-replica are uncontacted 0.3 um diffusions. Read back from the extracted netlist (``signoff extract
+the replica, VFB with Mw. The inner nodes of the Ib0 sink and of the clamp replica are uncontacted
+0.3 um diffusions, and the bias filter's MIDF is two contacted strip ends like M2 and M4. Read back from the extracted netlist (``signoff extract
 signoff/core.toml core``), the diffusion perimeter on each node, gate edges included, is:
 
 =====================  =========  =============================================
@@ -98,12 +123,13 @@ VFB                    1.42       p+ in the well on VO, shared by xmad6 and xmw1
 M1, MID, M5            1.44 each  p+, uncontacted, inside a strip
 M2, M4                 2.84 each  p+, two contacted strip ends
 VB                     1.42       p+ in the well on VS, shared by xmf1 and xmtb
-MIDF                   1.44       p+ in the well on VS, uncontacted
+MIDF                   2.84       p+ in the well on VS, two contacted strip ends
 PD                     2.26       n+, the Mfb source
 =====================  =========  =============================================
 
 Without the gate edges the p+ sidewall is 0.58 um on VFB and on VB, 0.6 um on each uncontacted node
-and 2.0 um on M2 and M4. The two contacted nodes cost the adaptive element some time constant at
+and 2.0 um on M2, M4 and MIDF. MIDF's area is 0.122 um2 on each side, and each side reads pd=1.42 um
+in the extracted netlist. The two contacted nodes cost the adaptive element some time constant at
 ff_hot. The slow-element block run on the schematic (``tools/blockrun.py`` on
 ``benches/blocks/slow_elements.tpl``, gmin 1e-16) reads tau_a of 105 ms rising and 25.7 ms falling at
 tt, and 39.2 ms and 12.3 ms at ff_hot, against 41.1 ms and 13.5 ms with four L=18 um devices in one
@@ -116,29 +142,30 @@ Every size and count at the top of ``layout/core.py`` is copied from ``spice/rec
 ``spice/bias.sp`` and must follow them. The drawing derives its positions from them, but a few
 assumptions hold only for the present netlists: Mad is six devices at two per strip, Mp is two equal
 strips, the grid holds Cf, Ct and eleven Ca units, the Mfloor units are drawn as two fingers each and
-Mi as eight, and the clamp replica runs three units to a strip. The script stops with a message when
+Mi as eight, the clamp replica runs three units to a strip, and the filter pair is one device to a
+strip. The script stops with a message when
 a change breaks one of these.
 
 Results
 -------
 
 All figures come from the extracted layout unless noted. The run ``signoff run signoff/core.toml``
-(13 s on this machine) passed with zero DRC errors in both decks, an LVS match and the planted fault
+(about 15 s on this machine), with the filter pair on two strips, passed with zero DRC errors in both decks, an LVS match and the planted fault
 ``ca_unit_open`` caught by LVS. The row ``core_gain`` reads the eight outputs of the core_step bench:
 
 =========  ======  ===============  =============
 Corner     ibg     Gain (V/e-fold)  Overshoot (%)
 =========  ======  ===============  =============
-tt         10 pA   0.359            2.8
-tt         100 nA  0.519            0.67
-ss_cold    10 pA   0.329            0.71
+tt         10 pA   0.358            2.8
+tt         100 nA  0.520            0.66
+ss_cold    10 pA   0.329            0.70
 ss_cold    100 nA  0.495            0.04
-ff_hot     10 pA   0.379            2.7
-ff_hot     100 nA  0.531            0.42
+ff_hot     10 pA   0.378            2.5
+ff_hot     100 nA  0.531            0.45
 =========  ======  ===============  =============
 
 The same bench on the schematic (``signoff sim signoff/core.toml core_step --corner tt
---schematic``) reads 0.364 at 10 pA and 0.518 at 100 nA.
+--schematic``) reads 0.364 at 10 pA and 0.520 at 100 nA.
 
 Magic extracts 7.2 fF between VO and VFB beside Cf's 102 fF. A lone 7 um unit extracted alone
 already carries 4.5 fF between its plates, which every unit of Cf, Ca and Ct carries in proportion
@@ -150,7 +177,8 @@ Column on the extracted core
 ----------------------------
 
 With the core's layout listed in ``signoff/sulith.toml``, every column bench simulates this
-extracted core. At tt (``signoff sim signoff/sulith.toml BENCH --corner tt``):
+extracted core. The figures below were taken on the drawing before the filter pair moved to two
+strips and have not been rerun since. At tt (``signoff sim signoff/sulith.toml BENCH --corner tt``):
 
 - step: each background from 1 pA to 100 nA runs in 17 to 32 s, with gains of 0.357 to 0.523
   V/e-fold. At ff_hot the 10 pA point runs in 70 s (0.340 to 0.376 V/e-fold, overshoot up to

@@ -633,39 +633,55 @@ def bias_cell(library):
     d.vwire(LI, gf_x, mfs_y + 0.2, 9.2, 0.17)
     d.via(gf_x, 9.2, LI, MET2)
 
-    # FILTER WELL: bypass, filter pair with a short MIDF between its gates, replica
-    fy = 10.3
-    items = ["c", (MTB[1], "top"), "c", (MF[1], "top"), "u", (MF[1], "top"), "c", (MFR[1], "top"), "c"]
-    fl, fl_gates, fl_end = d.strip(1.0, fy, MF[0], items, "p")
-    vs2_y = fy - 0.55
-    for cx in (fl[0], fl[3]):
-        d.vwire(LI, cx, fy + 0.2, vs2_y, 0.17)
-        d.via(cx, vs2_y, LI, MET1)
-    d.hwire(MET1, fl[0], RAILS["VS"][0], vs2_y, 0.32)
-    d.via(RAILS["VS"][0], vs2_y, MET1, MET2)
-    gf_bus = fl_gates[1][1]
-    for gx, gy in fl_gates[1:]:
+    # FILTER WELL
+    # The pair runs on two strips under one shared poly column, joined at their right ends by a
+    # contacted MIDF in li. The bypass and the replica take the left ends, so VB stays one p+
+    # diffusion between xmtb and xmf1.
+    # lower: VS | xmtb | VB | xmf1 | MIDF
+    # upper: GF | xmfr | VS | xmf2 | MIDF
+    pair_x = 1.0 + max(MTB[1], MFR[1]) + 2 * SD
+    low_y = 9.6
+    high_y = low_y + MF[0] + 0.5
+    lower_items = ["c", (MTB[1], "bottom"), "c", (MF[1], None), "c"]
+    upper_items = ["c", (MFR[1], "top"), "c", (MF[1], "top"), "c"]
+    fl, fl_gates, fl_end = d.strip(pair_x - MTB[1] - 2 * SD, low_y, MF[0], lower_items, "p")
+    fu, fu_gates, _ = d.strip(pair_x - MFR[1] - 2 * SD, high_y, MF[0], upper_items, "p")
+    d.rect(POLY, pair_x, low_y, pair_x + MF[1], high_y + MF[0])
+    d.rect(PSDM, fu[0] - SD / 2 - IMPLANT, low_y - IMPLANT, fl_end + IMPLANT, high_y + MF[0] + IMPLANT)
+    low_mid, high_mid = low_y + MF[0] / 2, high_y + MF[0] / 2
+    d.vwire(LI, fl[-1], low_mid, high_mid, 0.17)                 # MIDF
+
+    # VS from both strips, VB from the lower one
+    d.via(fl[0], low_mid, LI, MET1)
+    d.vwire(MET1, fl[0], low_mid, high_mid, 0.2)
+    d.via(fu[1], high_mid, LI, MET1)
+    d.hwire(MET1, fl[0], RAILS["VS"][0], high_mid, 0.2)
+    d.via(RAILS["VS"][0], high_mid, MET1, MET2)
+    to_rail(d, "VB", fl[1], low_mid)
+
+    # GF bus over the upper strip, fed from the Ib0 sink
+    gf_bus = fu_gates[0][1]
+    for gx, gy in fu_gates:
         d.via(gx, gy, LI, MET1)
-    d.vwire(LI, fl[4], fy + 0.2, gf_bus, 0.17)
-    d.via(fl[4], gf_bus, LI, MET1)
-    d.hwire(MET1, fl_gates[1][0], fl[4], gf_bus, 0.2)
+    d.vwire(LI, fu[0], high_y + 0.2, gf_bus, 0.17)
+    d.via(fu[0], gf_bus, LI, MET1)
+    d.hwire(MET1, fu[0], gf_x, gf_bus, 0.2)
     d.vwire(MET2, gf_x, 9.2, gf_bus, 0.2)
     d.via(gf_x, gf_bus, MET1, MET2)
-    vb_y = gf_bus + 0.55
-    d.vwire(LI, fl[1], fy + 0.2, vb_y, 0.17)
-    to_rail(d, "VB", fl[1], vb_y)
-    ftap_y = vb_y + 0.6
+
+    ftap_y = gf_bus + 0.75
     d.tap(1.0, ftap_y - 0.205, WELL_RIGHT, ftap_y + 0.205, "n")
     d.via(RAILS[FILTER_WELL][0], ftap_y, LI, MET2)
-    d.well(1.0, fy, WELL_RIGHT, ftap_y + 0.205)
+    d.well(1.0, low_y, WELL_RIGHT, ftap_y + 0.205)
     filter_top = ftap_y + 0.205 + WELL_ENCLOSURE
 
     # TEB from the inverter to the bypass gate and up to the inverter's pfet
     teb_turn = filter_top + 0.6
     d.vwire(MET2, teb_x, 6.1, teb_turn, 0.2)
-    d.via(teb_x, gf_bus, MET1, MET2)
-    d.hwire(MET1, teb_x, fl_gates[0][0], gf_bus, 0.2)
-    d.via(fl_gates[0][0], gf_bus, LI, MET1)
+    teb_x1, teb_y1 = fl_gates[0]
+    d.via(teb_x1, teb_y1, LI, MET1)
+    d.hwire(MET1, teb_x, teb_x1, teb_y1, 0.2)
+    d.via(teb_x, teb_y1, MET1, MET2)
 
     # VDD WELL: clamp replica in three aligned strips, inverter pfet beside them
     cy0 = filter_top + WELL_SPACING + 0.5 + 0.5
@@ -896,6 +912,8 @@ def check_parameters():
         problems.append("Mad, its replica and Mw are drawn at one width")
     if not MF[0] == MFR[0] == MTB[0]:
         problems.append("the filter pair, its replica and the bypass are drawn at one width")
+    if 1.0 + max(MTB[1], MFR[1]) + MF[1] + 3 * SD > WELL_RIGHT - 0.5:
+        problems.append("the filter pair is drawn one device to a strip within the cell")
     if MB_UNITS != RECEPTORS:
         problems.append("one Mb unit is drawn in each receptor cell")
     if problems:
