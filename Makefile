@@ -55,7 +55,8 @@ signoff: logic layout
 # BLOCK RUNS
 # Outside CI; each writes a table into doc/blocks/, which doc/blocks.rst discusses.
 BLOCK_RUNS = doc/blocks/slow_elements.rst doc/blocks/headroom.rst doc/blocks/startup.rst \
-	doc/blocks/filter.rst doc/blocks/slowbias_restart.rst doc/blocks/noise_gmin.rst
+	doc/blocks/filter.rst doc/blocks/slowbias_restart.rst doc/blocks/noise_gmin.rst \
+	doc/blocks/loop_gain.rst
 NETLISTS = $(wildcard spice/*.sp) benches/photodiode.sp benches/blocks/core_rig.sp tools/corners.py
 
 blocks: $(BLOCK_RUNS)
@@ -88,6 +89,11 @@ doc/blocks/slowbias_restart.rst: benches/blocks/slowbias_restart.tpl spice/slowb
 doc/blocks/noise_gmin.rst: benches/blocks/noise_gmin.tpl $(NETLISTS) tools/blockrun.py
 	mkdir -p doc/blocks
 	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot --gmin 1e-13,1e-16 > $@.part
+	mv $@.part $@
+
+doc/blocks/loop_gain.rst: benches/blocks/loop_gain.tpl $(NETLISTS) tools/blockrun.py
+	mkdir -p doc/blocks
+	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
 	mv $@.part $@
 
 # CROSSINGS

@@ -26,9 +26,7 @@ vtstep TSTEPDRV 0 pwl(0 0 101m 0 101.0001m {tstep} 102m {tstep} 102.0001m 0 104m
 vsel SELDRV 0 pwl(0 0 103m 0 103.000001m {vdd} 103.00005m {vdd} 103.000051m 0 106m 0 106.000001m {vdd} 106.00005m {vdd} 106.000051m 0 109m 0 109.000001m {vdd} 109.00005m {vdd} 109.000051m 0 112m 0 112.000001m {vdd} 112.00005m {vdd} 112.000051m 0 115m 0 115.000001m {vdd} 115.00005m {vdd} 115.000051m 0 118m 0 118.000001m {vdd} 118.00005m {vdd} 118.000051m 0 121m 0 121.000001m {vdd} 121.00005m {vdd} 121.000051m 0 124m 0 124.000001m {vdd} 124.00005m {vdd} 124.000051m 0)
 
 * Ct over Cf of the drawn capacitors at this corner, both MIM units, so the area offset dw counts.
-* beta is Cf over the whole capacitance on VFB, MIM only.
 .csparam ctcf={pow(2.5+sw_cap_mim_dw*1e6, 2)/pow(7+sw_cap_mim_dw*1e6, 2)}
-.csparam beta={pow(7+sw_cap_mim_dw*1e6, 2)/(12*pow(7+sw_cap_mim_dw*1e6, 2)+pow(2.5+sw_cap_mim_dw*1e6, 2))}
 .csparam swing={tstep}
 .control
 tran 10u 125m 0 50u
@@ -101,15 +99,5 @@ let own = abs((own_after7-own_before7)/(-ctcf*swing)-1)
 let step_error_pct = 100*((through gt own)*through+(through le own)*own)
 print step_error_pct
 
-* LOOP GAIN
-* The loop holds PD at kappa times VFB, so LG = A kappa beta = -beta dVO/dVFB. It is read on receptor
-* 0, which TE selects without a SEL edge, just before TSTEP falls, where the loop has settled.
-meas tran vo_before find v(vo0) at=101m
-meas tran vo_after find v(vo0) at=101.95m
-meas tran fb_before find v(xdut.xcore.xr0.vfb) at=101m
-meas tran fb_after find v(xdut.xcore.xr0.vfb) at=101.95m
-
-let loop_gain = -beta*(vo_after-vo_before)/(fb_after-fb_before)
-print loop_gain
 .endc
 .end

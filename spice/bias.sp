@@ -27,9 +27,10 @@ xmfloor4 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 * The pair, its replica and the bypass switch share one well on VS. A p+ diffusion on VB is then a
 * junction to VS and never a current into VB from a well on VDD. Lengthening the pair slowed the
 * filter by the same factor at ff_hot as at tt, so that junction is small beside the pair.
-* One diffusion strip, VS | xmtb | VB | xmf1 | MIDF | xmf2 | VS, so VB and MIDF are drawn once each.
+* Two strips, VS | xmtb | VB | xmf1 | MIDF and VS | xmf2 | MIDF, because two L=18 gates do not fit the
+* cell in one. VB is drawn once; MIDF is contacted at both strip ends and joined in li.
 xmf1 VB GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmf2 VS GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0 pd=1.42 ps=0
+xmf2 VS GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * gate replica referenced to VS, so the pair opens exponentially while VB is above VS, as it is
 * after power-up
 xmfr GF GF VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42

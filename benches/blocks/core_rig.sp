@@ -2,7 +2,7 @@
 * LIGHT drives all eight photodiodes; the Ct bottom plates sit at VSS.
 xcore VDD 0 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 VO0 VO1 VO2 VO3 VO4 VO5 VO6 VO7 C0 C1 C2 C3 C4 C5 C6 C7 TE VNS core
 xref VDD 0 VNS slowbias
-vc0 C0 0 0
+vc0 C0 0 pwl(0 0 1000 0)
 vc1 C1 0 0
 vc2 C2 0 0
 vc3 C3 0 0
