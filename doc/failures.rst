@@ -316,8 +316,11 @@ ibg=1e-7``, stopped after 372 s; 12 s on the schematic). The tester pin holds TE
 Scratch copies of the run finish in 13 to 16 s without the core's TE capacitors, with the pin's
 capacitance at 2 fF, or with abstol at 1e-14 A, and take 39 s with only the coupling to VB. A met2
 shield on VSS between the test inverter's TE line and Cb's VB plate lowered TE to VB to 0.85 fF and
-did not help, so it was not kept. Open: the stall comes from the truncation check on the pin's 2 pF at
-abstol 1e-16 A, and no drawing removes every femtofarad from TE.
+did not help, so it was not kept. The stall comes from the truncation check on the pin's 2 pF at
+abstol 1e-16 A, and no drawing removes every femtofarad from TE. Fix: abstol is 1e-15 A in both
+configurations. The same point then runs in 32 s (scratch copy with chgtol at 1e-18 C), and on the
+schematic the step bench's gains at tt and ss_cold moved by under 0.2% and the ramp bench's end
+values not at all between abstol 1e-16 and 1e-15 A (scratch copies of both configurations).
 
 Bias filter pair at L=18 did not fit the bias cell
 --------------------------------------------------
