@@ -55,10 +55,12 @@ are listed in ``signoff/pending``.
    * - 6
      - ngspice's default gmin swamps the slow elements and the pA nodes.
      - moderate
-     - gmin=1e-16 and abstol=1e-16 in ``[spice]`` of ``signoff/sulith.toml``. At 1e-15 the filter's
-       conductance still moved with gmin. The noise bench alone uses 1e-13, because below that
-       ngspice's ``.noise`` disagrees with ``.ac`` once the logic's kit cells are in the matrix.
-     - block run of the slow elements at gmin 1e-16 and 1e-18 (``make blocks``): within 2.2%.
+     - gmin=1e-16 in ``[spice]`` of both configurations. At 1e-15 the filter's conductance still moved
+       with gmin. abstol is 1e-15 A, because at 1e-16 A the tester pin on TE stalled the extracted
+       column's transient (failure notes); the schematic's figures agree at both values. chgtol is
+       1e-18 C so that the logic cells' flops switch correctly. The noise bench alone uses gmin 1e-13
+       (finding 17).
+     - block run of the slow elements at gmin 1e-16 and 1e-18 (``make blocks``): tau_a within 0.1%.
    * - 7
      - Overshoot read against the drooping 5 ms level reads 35% for a true 16%.
      - moderate
