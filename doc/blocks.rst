@@ -21,16 +21,16 @@ We read from this run:
 
 - Mad agrees within 0.1% and the filter within 3% between gmin 1e-16 and 1e-18, so the
   simulations' gmin of 1e-16 does not set them.
-- Rising, tau_a is 106 ms at tt, 76 ms at ss_cold and 41 ms at ff_hot. Falling, it is 25,
-  20 and 13.5 ms, so the falling direction misses the 25 ms budget at ff_hot and the 30 ms floor at
-  tt. The well and the gates of Mad both follow VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)),
+- Rising, tau_a is 105 ms at tt, 84 ms at ss_cold and 39 ms at ff_hot. Falling, it is 26,
+  22 and 12 ms, so the falling direction misses the 25 ms budget at ff_hot and the 30 ms floor at
+  tt. Mad is six L=12 devices on three strips, as drawn, and its two contacted inner nodes cost
+  about 1 ms at ff_hot against the four-device stack of the schematic before the layout. The well and the gates of Mad both follow VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)),
   which saturates on a rising step and grows exponentially on a falling one.
 - At ff_hot the forward-biased VFB diffusion adds about 2.8 pS to the falling conductance. A copy of
   the element without its sidewall still gave 21 ms falling at ff_hot (scratch copy of this run).
-- tau_f is 0.45 to 0.55 s on Cb alone. With Cf doubled that is only 4 to 13 times the rising tau_a,
-  against the ten times that the plan asks for.
-- At ff_hot junction leakage into VB holds it 27 mV above VS (``f0``), where the filter already opens
-  exponentially, so its figure there is not a small-signal conductance.
+- tau_f is 0.85, 0.72 and 0.32 s on Cb alone at tt, ss_cold and ff_hot. In the core the Mp gates
+  add to it (next run).
+- VB starts within 0.1 uV of VS (``f0``) at every corner, since the filter sits in its own well on VS.
 
 Headroom
 --------
@@ -76,7 +76,7 @@ We read from this run:
 
 - The pA reference starts at every corner (``vns_10s`` is its running value), and VB settles onto VS.
 - In the dark the amplifier floor sets each amplifier's current, so the outputs settle at 0.41 to
-  0.53 V within 3 s and drift by less than 0.06 mV/s after 10 s.
+  0.53 V within 3 s and drift by at most 0.15 mV/s after 10 s.
 - The whole core draws 2.7 nA at tt and 2.3 nA at ss_cold in the dark, and 8.7 nA at ff_hot, where
   Mp's own leakage gives each amplifier about 1 nA (see the headroom run).
 
@@ -90,9 +90,9 @@ and relaxes onto VS through the filter. ``tau_f_s`` is read between 0.8 and 1.6 
 
 We read from this run:
 
-- tau_f is 1.37 s at tt, 1.17 s at ss_cold and 0.60 s at ff_hot. Against tau_a from the slow-element
-  run (106, 76 and 41 ms rising, 25, 20 and 13.5 ms falling) that is 12.9, 15.4 and 14.7 times the
-  rising and 54, 59 and 45 times the falling time constant.
+- tau_f is 1.41 s at tt, 1.21 s at ss_cold and 0.58 s at ff_hot. Against tau_a from the slow-element
+  run (105, 84 and 39 ms rising, 26, 22 and 12 ms falling) that is 13.4, 14.3 and 14.8 times the
+  rising and 54, 55 and 47 times the falling time constant.
 - With the pair at L=12.8 and the replica at L=4 tau_f was 0.89, 0.90 and 0.40 s, only 8.5 times
   tau_a at tt. Neither length scales as 1/L at W=0.42 um: the pair at L=16 and 18 gave 1.20 and
   1.32 times the old tau_f at tt, and a replica at L=2 gave almost nothing at ss_cold (scratch copies of
@@ -125,3 +125,37 @@ We read from this run:
 - A running core carries 6 (ff_hot) to 970 (ss_cold) times its zero-bias current, and the detector
   trips below 2.5 times it. The margin against a false trip is least at ff_hot, where the detector's
   node still sits within 25 mV of VDD.
+
+Loop gain
+---------
+The core sits at 100 pA on every receptor, the test legs' current, and receptor 0's Ct is stepped by
+0.4 V at its bottom plate. The loop holds VFB, so LG = -beta dVO/dVFB, with beta the MIM capacitance
+ratio Cf over everything on VFB. The figures are read 0.95 ms after the step.
+
+.. include:: blocks/loop_gain.rst
+
+- LG is 30.5 at tt, 33.4 at ss_cold and 29.2 at ff_hot, against the 12 that the test step needs.
+- The output step is 47 to 48 mV against the 51 mV of Ct/Cf times 0.4 V.
+
+Noise at two gmin values
+------------------------
+The column's noise bench runs at gmin 1e-13, because its ``.noise`` loses accuracy below that once
+the logic's kit cells are in the matrix. This run repeats the bench's integration on the core alone,
+without the logic, at gmin 1e-13 and 1e-16.
+
+.. include:: blocks/noise_gmin.rst
+
+- The ratio to the shot noise is 1.38 to 1.43 at 1e-16 and 1.41 to 1.43 at 1e-13, within 4% at each
+  corner, so the bench's gmin does not decide the noise row.
+- The -3 dB corner moves by up to 6% between the two values, and the ratio is normalised to it.
+
+Crossings
+---------
+``make crossings`` runs each block's shortest bench once on the schematic at the crossings of the
+specification's ranges: slow and cold at low supply (the ss_cold corner), fast and hot at low
+supply, and passives against transistors (ss devices with low R and C, ff devices with high R and
+C). The configuration ``benches/crossings.toml`` adds those corners to the column's, and
+``tools/md_table.py`` writes signoff's table of each into ``doc/blocks/crossings.rst``.
+
+.. include:: blocks/crossings.rst
+

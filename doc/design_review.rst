@@ -24,8 +24,8 @@ are listed in ``signoff/pending``.
      - Mn and Mp long (L=8), loop gain near 12 at typical. Damping from Cm, the overlap of Mn plus an
        nfet used as a capacitor from PD to VO. The explicit Cm was added when the column bench showed
        a dim receptor ringing under the clamped bias of a bright scene.
-     - ``testmode`` at every corner prints ``loop_gain`` (29.8, 29.9 and 30.1 at tt, ss_cold and
-       ff_hot); ``column`` (overshoot_scene) at every corner; ``ac``.
+     - Loop-gain block run (``doc/blocks/loop_gain.rst``): 30.5, 33.4 and 29.2 at tt, ss_cold and
+       ff_hot; ``testmode`` and ``column`` (overshoot_scene) at every corner; ``ac``.
    * - 2
      - Leakage-set slow elements spread 1000x over corners, so the ramp row fails at ss_cold.
      - serious
@@ -108,9 +108,11 @@ are listed in ``signoff/pending``.
      - The test step read 17.7% low at tt, and LG was never printed.
      - serious
      - Mn at L=16 and a cascode on Mp raise LG to about 30. The VO-VFB capacitance on the schematic is
-       about 1.5 fF against Cf of about 100 fF, mostly the weak diode's gate, now L=1. The testmode
-       bench prints ``loop_gain`` and reads each step on AOUT and on the selected receptor's output.
-     - ``testmode`` at every corner.
+       about 1.5 fF against Cf of about 100 fF, mostly the weak diode's gate, now L=1. On the extracted
+       core it is 7.2 fF, of which 4.5 fF is the MIM unit's own fringe, which every unit has in
+       proportion, and 2.7 fF (2.7% of Cf) wiring. The testmode bench reads each step on AOUT and on
+       the selected receptor's output.
+     - ``testmode`` at every corner (extracted core: 5.7 to 15.6%); loop-gain block run.
    * - 15
      - A uniform 1 pA scene read 0.16 V/e-fold at 5 ms.
      - serious
@@ -128,8 +130,8 @@ are listed in ``signoff/pending``.
    * - 17
      - The noise bench alone ran at gmin 1e-13, with little margin at ss_cold.
      - moderate
-     - The column's ``.noise`` still needs 1e-13 because of the logic cells. The core alone reads within
-       a few % of the bench at both gmin values, and the bench's figure is the higher one.
+     - The column's ``.noise`` still needs 1e-13 because of the logic cells. The core alone reads 1.38
+       to 1.43 times the shot noise at gmin 1e-16 and 1.41 to 1.43 at 1e-13, within 4% at each corner.
      - Noise block run of the core without the logic cells at gmin 1e-13 and 1e-16
        (``doc/blocks/noise_gmin.rst``).
    * - 18
@@ -147,8 +149,8 @@ are listed in ``signoff/pending``.
      - tau_a was measured only with VO stepping up; a falling step forward-biases VFB's junction.
      - serious
      - The slow-element block run steps VO both ways. Open on falling steps: Mad's gates follow VO, so
-       its current grows exponentially on a falling step, and tau_a is 25, 20 and 13.5 ms falling at
-       tt, ss_cold and ff_hot (106, 76 and 41 ms rising). Three attempts are in the failure notes.
+       its current grows exponentially on a falling step, and tau_a is 26, 22 and 12 ms falling at
+       tt, ss_cold and ff_hot (105, 84 and 39 ms rising). Three attempts are in the failure notes.
      - Slow-element block run; ``step`` and ``testmode`` at ff_hot.
    * - R1
      - After the ramp the filter pair opens only through its weak pair, so VB is 50 to 240 mV short at

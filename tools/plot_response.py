@@ -43,7 +43,7 @@ def main(argv=None):
         axis.plot(1e3 * (time[inside] - STEP_AT), 1e3 * (output[inside] - base), label=f"{background:.0e} A")
     axis.set_xlabel("time after a 20% step of all eight receptors (ms)")
     axis.set_ylabel("VO0 change (mV)")
-    axis.set_title(f"Receptor response, schematic, {args.corner}, step bench", fontsize=10)
+    axis.set_title(f"Receptor response, extracted core, {args.corner}, step bench", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, title="background", title_fontsize=7)
     figure.tight_layout()
