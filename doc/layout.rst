@@ -205,3 +205,19 @@ extracted core, and the step bench at ss_cold and ff_hot beyond the points above
 Planted fault ``ca_unit_open``: the last unit of Ca keeps its capacitor but loses the met4 link of
 its top plate, so in every receptor cell that unit hangs unconnected. LVS against the core's
 schematic must catch it.
+
+Planted fault ``filter_shorted``: the bypass pfet ``xmtb`` has its gate on VSS in place of TEB, in
+``spice/bias.sp`` and in the bias cell, where its pad is joined in met1 to the Ib0 sink's VSS contact.
+The bypass is then always on and VB sits on VS. DRC and LVS stay clean, so the column's step bench
+must catch it through the row ``transient_gain``. On the extracted core the uniform step reads:
+
+=========  ======  =====================  =====================
+Corner     ibg     Clean (V/e-fold)       Faulted (V/e-fold)
+=========  ======  =====================  =====================
+tt         100 pA  0.366 to 0.372         0.728 to 0.734
+ff_hot     1 nA    0.382 to 0.410         0.705 to 0.769
+ss_cold    100 pA  0.337 to 0.341         0.544 to 0.548
+=========  ======  =====================  =====================
+
+Only the first two points exceed 0.6, and no other point of the row's fifteen does. The core's own
+``core_gain`` row stays met with the fault (0.403 to 0.533 V/e-fold, against 0.328 to 0.531).
