@@ -296,9 +296,7 @@ def receptor(library):
     vo_x, vfb_x = 0.6, 1.5                                      # VO and VFB spines on met2
 
     # substrate tap
-    tap_y = 0.555
-    d.tap(1.0, tap_y - 0.205, 33.0, tap_y + 0.205, "p")
-    d.via(RAILS["VSS"][0], tap_y, LI, MET2)
+    tap_y = substrate_tap(d, 33.0)
 
     # NFET ROW
     # Strips share a top edge, so their pads line up on the PD bus.
@@ -557,6 +555,14 @@ def edge_pins(drawing, pins, y, suffix=""):
 
 
 # BIAS CELL
+def substrate_tap(d, right):
+    """The p tap along a cell's bottom edge, joined to the VSS rail."""
+    tap_y = 0.555
+    d.tap(1.0, tap_y - 0.205, right, tap_y + 0.205, "p")
+    d.via(RAILS["VSS"][0], tap_y, LI, MET2)
+    return tap_y
+
+
 def chain(lengths, pad=None):
     """Items of gates in series with short uncontacted diffusions, contacted at both ends."""
     items = ["c"]
@@ -571,9 +577,7 @@ def bias_cell(library):
     d = cell
 
     # substrate tap
-    tap_y = 0.555
-    d.tap(1.0, tap_y - 0.205, RAILS["VSS"][0] + 0.3, tap_y + 0.205, "p")
-    d.via(RAILS["VSS"][0], tap_y, LI, MET2)
+    tap_y = substrate_tap(d, RAILS["VSS"][0] + 0.3)
 
     # NFET ROW: test inverter's nfet, floor sinks, clamp threshold sink
     top_n = 5.6
@@ -763,9 +767,7 @@ def dummy_cell(library):
     cell = Drawing(library, "dummy_cell")
     d = cell
 
-    tap_y = 0.555
-    d.tap(1.0, tap_y - 0.205, RAILS["VSS"][0] + 0.3, tap_y + 0.205, "p")
-    d.via(RAILS["VSS"][0], tap_y, LI, MET2)
+    tap_y = substrate_tap(d, RAILS["VSS"][0] + 0.3)
 
     # nfets on VSS, gates joined below
     ny = 1.7
