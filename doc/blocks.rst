@@ -159,3 +159,14 @@ C). The configuration ``benches/crossings.toml`` adds those corners to the colum
 
 .. include:: blocks/crossings.rst
 
+We read from this run:
+
+- Every binding row that these benches carry holds at the four crossings. The transient gain stays
+  within 0.27 and 0.54 V/e-fold (0.27 for the uniform 1 pA scene at ff, 70 C, 1.62 V), the
+  bandwidth at 10 pA within 681 and 1184 Hz, and the test step error under 8.3%.
+- The overshoot on a 20% step reaches 18.1% at ff, 70 C, 1.62 V (10 pA), under the 25% limit, and
+  the stretch row at 100 nA reads 10.6% there, as at ff_hot.
+- The column draws 6.9 nA at ff, 70 C, 1.62 V and 9.6 nA at ff, 70 C, 1.98 V with high R and C,
+  against 2.9 nA at ss_cold. The supply row is judged at tt, but this crossing comes close to its
+  10 nA because of the lvt Mp units' leakage (headroom run above), and it is listed as open.
+
