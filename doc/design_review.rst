@@ -142,8 +142,9 @@ are listed in ``signoff/pending``.
    * - 19
      - Buying VS - PD through Mb's W/L needs ten times Mb and every Mp.
      - serious
-     - One lvt unit for Mb and Mp instead. Open: at ff_hot the lvt Mb carries the dark column's
-       current at a Vsg below UT, so it is not saturated and each Mp carries several times its share.
+     - One lvt unit for Mb and Mp instead. Open: at ff_hot each lvt Mp unit carries about 0.1 nA at
+       zero Vsg, so every amplifier runs near 1 nA at 10 pA and the column draws up to 9.6 nA at the
+       fast hot crossing (the supply row is judged at tt, 3.6 nA).
      - Headroom block run (prints Mp's gm/gds and the amplifier current); ``ramp`` at every corner.
    * - 20
      - tau_a was measured only with VO stepping up; a falling step forward-biases VFB's junction.
