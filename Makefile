@@ -61,39 +61,16 @@ NETLISTS = $(wildcard spice/*.sp) benches/photodiode.sp benches/blocks/core_rig.
 
 blocks: $(BLOCK_RUNS)
 
-doc/blocks/slow_elements.rst: benches/blocks/slow_elements.tpl $(NETLISTS) tools/blockrun.py
-	mkdir -p doc/blocks
-	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot --gmin 1e-16,1e-18 > $@.part
-	mv $@.part $@
+# Three corners at gmin 1e-16 unless a run needs more
+BLOCK_CORNERS = tt,ss_cold,ff_hot
+BLOCK_GMIN = 1e-16
+doc/blocks/headroom.rst: BLOCK_CORNERS = tt,ss_cold,ff_hot,ff_70C_1v62
+doc/blocks/slow_elements.rst: BLOCK_GMIN = 1e-16,1e-18
+doc/blocks/noise_gmin.rst: BLOCK_GMIN = 1e-13,1e-16
 
-doc/blocks/headroom.rst: benches/blocks/headroom.tpl $(NETLISTS) tools/blockrun.py
+doc/blocks/%.rst: benches/blocks/%.tpl $(NETLISTS) tools/blockrun.py
 	mkdir -p doc/blocks
-	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot,ff_70C_1v62 > $@.part
-	mv $@.part $@
-
-doc/blocks/startup.rst: benches/blocks/startup.tpl $(NETLISTS) tools/blockrun.py
-	mkdir -p doc/blocks
-	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
-	mv $@.part $@
-
-doc/blocks/filter.rst: benches/blocks/filter.tpl $(NETLISTS) tools/blockrun.py
-	mkdir -p doc/blocks
-	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
-	mv $@.part $@
-
-doc/blocks/slowbias_restart.rst: benches/blocks/slowbias_restart.tpl spice/slowbias.sp tools/corners.py tools/blockrun.py
-	mkdir -p doc/blocks
-	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
-	mv $@.part $@
-
-doc/blocks/noise_gmin.rst: benches/blocks/noise_gmin.tpl $(NETLISTS) tools/blockrun.py
-	mkdir -p doc/blocks
-	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot --gmin 1e-13,1e-16 > $@.part
-	mv $@.part $@
-
-doc/blocks/loop_gain.rst: benches/blocks/loop_gain.tpl $(NETLISTS) tools/blockrun.py
-	mkdir -p doc/blocks
-	$(PYTHON) tools/blockrun.py $< --corners tt,ss_cold,ff_hot > $@.part
+	$(PYTHON) tools/blockrun.py $< --corners $(BLOCK_CORNERS) --gmin $(BLOCK_GMIN) > $@.part
 	mv $@.part $@
 
 # CROSSINGS

@@ -602,22 +602,19 @@ def bias_cell(library):
     d.hwire(MET1, mfl_end + 0.45, RAILS["VNS"][0], vns_y, 0.2)
     d.via(RAILS["VNS"][0], vns_y, MET1, MET2)
 
-    for index, cx in enumerate(mfl):
-        if index % 2 == 0:
-            d.vwire(LI, cx, top_n - floor_w + 0.1, tap_y, 0.17)
-        else:
-            d.vwire(LI, cx, top_n - 0.1, vs_y, 0.17)
-            d.via(cx, vs_y, LI, MET1)
-    d.hwire(MET1, mfl[1], RAILS["VS"][0], vs_y, 0.2)
-    d.via(RAILS["VS"][0], vs_y, MET1, MET2)
-    for index, cx in enumerate(mi):
-        if index % 2 == 0:
-            d.vwire(LI, cx, top_n - mi_w + 0.1, tap_y, 0.17)
-        else:
-            d.vwire(LI, cx, top_n - 0.1, vc_y, 0.17)
-            d.via(cx, vc_y, LI, MET1)
-    d.hwire(MET1, mi[1], RAILS["VC"][0], vc_y, 0.2)
-    d.via(RAILS["VC"][0], vc_y, MET1, MET2)
+    # sources down to the tap, drains up to their rail
+    def fingers_to_rail(contacts, width, bus_y, rail):
+        for index, cx in enumerate(contacts):
+            if index % 2 == 0:
+                d.vwire(LI, cx, top_n - width + 0.1, tap_y, 0.17)
+            else:
+                d.vwire(LI, cx, top_n - 0.1, bus_y, 0.17)
+                d.via(cx, bus_y, LI, MET1)
+        d.hwire(MET1, contacts[1], RAILS[rail][0], bus_y, 0.2)
+        d.via(RAILS[rail][0], bus_y, MET1, MET2)
+
+    fingers_to_rail(mfl, floor_w, vs_y, "VS")
+    fingers_to_rail(mi, mi_w, vc_y, "VC")
 
     d.vwire(LI, mti[0], top_n - 0.3, tap_y, 0.17)
     to_rail(d, "TE", mti_gates[0][0], mti_gates[0][1])
