@@ -29,7 +29,9 @@ diode to the well on VO, and its zero-bias conductance Is/UT is about 1.4 pS at 
 element's own 1.2 pS. A chain of ten short devices put many such diffusions between VO and VFB.
 Partly fixed: each half of the pair is two L=18 devices and VFB carries a single diffusion, which the
 weak diode shares. tau_a is now 33 ms at tt, 23 ms at ss_cold and 12 ms at ff_hot (block run in
-``doc/blocks/slow_elements.rst``). Open at ff_hot.
+``doc/blocks/slow_elements.rst``). Rising steps were later brought to 39 ms at ff_hot by a larger Cf
+and uncontacted inner diffusions (see "Adaptation four times faster on falling steps" for the
+falling direction, which is still open).
 
 Long devices outside the model bins
 -----------------------------------
@@ -49,7 +51,10 @@ With Mb at two units of W=2, L=8 the column's 0.8 uA pulled VS so low at ss_cold
 saturation and VO went to the rail (headroom block run and step bench at ss_cold). Fix: Mb is four
 units at L=4 and Mp six, so k stays 1.5. At 100 nA in ss_cold a uniform step still reads 1.64 V per
 e-fold (step bench). A wider Mfb (W=2) to keep it in weak inversion only brought that to 1.29 in a
-whole sign-off run of a scratch copy, so it was not kept. Open, cause not found.
+whole sign-off run of a scratch copy, so it was not kept. The cause was Mb's Vsg: four units carried
+0.8 uA at 1.135 V of Vsg, and VS sat 34 mV above PD. Fixed later: Mb and Mp became one
+pfet_01v8_lvt unit, and VS - PD at 8 x 120 nA is 0.48 V at ss_cold (headroom block run); the uniform
+step at 100 nA reads 0.49 to 0.50 V per e-fold at ss_cold (signoff run, extracted core).
 
 Filter conductance moved with gmin
 ----------------------------------
@@ -60,7 +65,10 @@ and 1e-18 both slow elements agree within 2.2%.
 Uniform dim scene too slow
 --------------------------
 With all eight receptors at 1 pA the amplifiers run at 12 pA and the output pole is slow, so the gain
-5 ms after a step is 0.16 V per e-fold at typical (step bench at 1 pA). Open, kept as the row ``transient_gain_dim``.
+5 ms after a step is 0.16 V per e-fold at typical (step bench at 1 pA). Kept as the row
+``transient_gain_dim``. Fixed later by a floor current from the pA reference through Mb, about
+175 pA at tt, so each amplifier runs at 220 pA or more in the dark: 0.36 V per e-fold at tt (signoff
+run, extracted core).
 
 Short sink gave a fraction of its W/L
 -------------------------------------
@@ -129,7 +137,8 @@ The self-cascode pA reference gives 1.1 to 1.7 pA per unit sink over the corners
 350 pA at typical (``benches/blocks/slowbias_check.sp``, and copies of it at the other corners). Below about 200 pA the self-cascode pair stays in weak inversion and stops setting
 the current. From the supply ramp it reaches 95% of VNS in 20 ms at typical and 38 ms at ss_cold.
 From a dead state at ss_cold it had not restarted after 3 s (scratch deck starting with VNS at 0), because its start-up is released through
-leakage. Open: it needs a dead-state detector.
+leakage. Fixed later by a dead-state detector (see "Reference did not restart from a dead state at
+ss_cold").
 
 Receptor schematic refused by LVS
 ---------------------------------
@@ -168,7 +177,11 @@ Magic extracts 5.5 fF between VO and VFB in each receptor beside Cf's 53 fF, 10%
 2% that the architecture allows, and the core_step gain at 10 pA falls from 0.324 V per e-fold on the
 schematic to 0.290 on the layout (core_step at tt, both in ``signoff sim``). A lone 5 x 5 um MIM
 carries 2.4 fF of this fringe between its own plates (extraction of the device test cell), and moving
-Cf clear of the VO wires below it took off only 0.15 fF. Open: Cf must count it or be shielded.
+Cf clear of the VO wires below it took off only 0.15 fF. Cf later grew to one 7 um unit of about
+100 fF, where the extracted VO to VFB capacitance is 7.2 fF. Of that, 4.5 fF is the unit's own fringe,
+which every Cf, Ca and Ct unit carries in proportion, so the ratios hold; the other 2.7 fF (2.7% of
+Cf) is wiring and stays over the 2% budget. The test step on the extracted core reads 5.7 to 15.6%
+(signoff run), inside the 20% limit.
 
 VB held above VS by its own junctions at ff_hot
 -----------------------------------------------
@@ -237,7 +250,8 @@ cascode is W=2. The bench's second operating point stays fragile at ff_hot.
 Adaptation four times faster on falling steps
 ---------------------------------------------
 The block run now steps VO by 70 mV both ways. At tt tau_a is about 106 ms rising but 25 ms falling,
-and at ff_hot 41 ms and 13.5 ms (slow-element block run). The well and the gates of Mad both follow
+and at ff_hot 41 ms and 13.5 ms (slow-element block run, four-device stack; 39 and 12 ms with the
+six devices as drawn). The well and the gates of Mad both follow
 VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)): it saturates when VO rises and grows
 exponentially when VO falls. At ff_hot the VFB diffusion in the well on VO adds about 2.8 pS when
 forward-biased; a scratch copy without its sidewall still gave 21 ms falling. Moving xmad4 into a well
@@ -264,12 +278,8 @@ dfrtp_1, _2 and _4 flops alike and counted correctly with chgtol at 1e-18 C. Fix
 the [spice] options of both configurations, and the testmode bench now also reads the step on the
 output of the receptor meant to be selected and reports the worse of the two reads, so a step that
 reaches AOUT from another receptor reads near 100% (99.5% at ff_hot without the fix, scratch run).
-The loop gain is still read on receptor 0, which TE selects without a SEL edge.
-
-eight outputs). At tt two SEL edges did not advance the selection, and at ff_hot every edge advanced
-it by two. The test step row judges AOUT only, so it does not show this, and at tt and ff_hot some
-receptors were never tested. The loop gain is therefore read on receptor 0, which TE selects. Open,
-cause not investigated.
+The loop gain moved to its own block run (``doc/blocks/loop_gain.rst``), because the column deck
+cannot reach the extracted core's VFB by its schematic name.
 
 Bias filter under ten times tau_a after Cf doubled
 --------------------------------------------------
