@@ -116,8 +116,8 @@ are listed in ``signoff/pending``.
    * - 15
      - A uniform 1 pA scene read 0.16 V/e-fold at 5 ms.
      - serious
-     - A floor of about 175 pA through Mb from four sinks on the pA reference, so each amplifier runs
-       at 220 pA or more in the dark.
+     - A floor of about 240 pA through Mb from four sinks on the pA reference, so each amplifier runs
+       at about 0.27 nA in the dark (start-up block run).
      - ``step`` at ibg = 1 pA (row ``transient_gain_dim``).
    * - 16
      - slowbias did not restart from a dead state at ss_cold and drew 350 pA.
@@ -137,7 +137,7 @@ are listed in ``signoff/pending``.
    * - 18
      - A larger Cf and a larger Mp load VO, which drops the 10 pA corner to 180 to 300 Hz.
      - serious
-     - Amplifier current at 10 pA raised to about 320 pA at tt by the floor and k = 1.25.
+     - Amplifier current at 10 pA raised to 0.32 nA at tt by the floor and k = 1.25 (headroom block run).
      - ``ac`` at every corner.
    * - 19
      - Buying VS - PD through Mb's W/L needs ten times Mb and every Mp.

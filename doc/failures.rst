@@ -67,8 +67,8 @@ Uniform dim scene too slow
 With all eight receptors at 1 pA the amplifiers run at 12 pA and the output pole is slow, so the gain
 5 ms after a step is 0.16 V per e-fold at typical (step bench at 1 pA). Kept as the row
 ``transient_gain_dim``. Fixed later by a floor current from the pA reference through Mb, about
-175 pA at tt, so each amplifier runs at 220 pA or more in the dark: 0.36 V per e-fold at tt (signoff
-run, extracted core).
+240 pA at tt, so each amplifier runs at about 0.27 nA in the dark (start-up block run): 0.36 V per
+e-fold at tt (signoff run, extracted core).
 
 Short sink gave a fraction of its W/L
 -------------------------------------

@@ -177,30 +177,24 @@ Column on the extracted core
 ----------------------------
 
 With the core's layout listed in ``signoff/sulith.toml``, every column bench simulates this
-extracted core. The figures below were taken on the drawing before the filter pair moved to two
-strips and have not been rerun since. At tt (``signoff sim signoff/sulith.toml BENCH --corner tt``):
+extracted core, and ``signoff run signoff/sulith.toml`` meets every binding row at the three corners
+in about 160 s (the README's table). Beside the schematic, the extracted core reads:
 
-- step: each background from 1 pA to 100 nA runs in 17 to 32 s, with gains of 0.357 to 0.523
-  V/e-fold. At ff_hot the 10 pA point runs in 70 s (0.340 to 0.376 V/e-fold, overshoot up to
-  11.8%), and at ss_cold the 100 nA point in 18 s (0.484 to 0.499 V/e-fold). At ff_hot and 100 nA
-  the transient stalls after the single-receptor step at 120 ms (see the design-failure notes).
-- ac: the -3 dB corner at 10 pA is 616 Hz, against 781 Hz on the schematic. With the core's
-  coupling capacitors removed from a scratch copy of the deck it reads 815 Hz. The 0.57 fF that
-  Magic finds between PD and VO, beside Cm's 0.5 to 1 fF, alone costs 7%. At ss_cold and ff_hot the
-  extracted core reads 474 Hz and 1269 Hz.
-- testmode: the bench probes VFB as ``xdut.xcore.xr0.vfb``, which the extracted core names
-  ``xr0_vfb``, so the run is void. A scratch copy of the deck with that name reads a step error of
-  5.6 to 5.7% and a loop gain of 31, against 4.2 to 4.3% and 30 on the schematic. The difference is
+- ac: the -3 dB corner at 10 pA is 474 to 1289 Hz, against 637 to 1296 Hz on the schematic. With the
+  core's coupling capacitors removed from a scratch copy of the deck, tt reads 815 Hz instead of
+  616 Hz, and the 0.57 fF that Magic finds between PD and VO, beside Cm's 0.5 to 1 fF, alone costs 7%.
+- testmode: the step error is 5.7 to 15.6%, against 4.3 to 8.5% on the schematic. The difference is
   mostly the wiring between VO and VFB, which Cf counts and Ct does not.
+- The tester's TE pin (1 kOhm and 2 pF) stalled the transient after a light step while abstol was
+  1e-16 A; TE is therefore the outermost rail, and abstol is 1e-15 A (see the design-failure notes).
 
 Checks
 ------
 
 ``layout/devtest.toml`` checks the drawing functions on one of each device and one MIM unit
 (``python3 layout/core.py --test``, then ``signoff run layout/devtest.toml --only drc,lvs``). It stays
-outside ``signoff/`` and CI. Not run on the layout yet: antenna and density rules (signoff runs
-neither on this cell), mismatch, the idle, noise, ramp, buffer, column and spread benches on the
-extracted core, and the step bench at ss_cold and ff_hot beyond the points above.
+outside ``signoff/`` and CI. Not run on the layout: antenna and density rules (signoff runs neither
+on this cell), and the block runs in ``doc/blocks.rst``, which stay on the schematic.
 
 Planted fault ``ca_unit_open``: the last unit of Ca keeps its capacitor but loses the met4 link of
 its top plate, so in every receptor cell that unit hangs unconnected. LVS against the core's
