@@ -180,10 +180,11 @@ With the core's layout listed in ``signoff/sulith.toml``, every column bench sim
 extracted core, and ``signoff run signoff/sulith.toml`` meets every binding row at the three corners
 in about 160 s (the README's table). Beside the schematic, the extracted core reads:
 
-- ac: the -3 dB corner at 10 pA is 474 to 1289 Hz, against 637 to 1296 Hz on the schematic. With the
+- ac: the -3 dB corner at 10 pA is 474 to 1289 Hz, against 637 to 1296 Hz on the schematic (``signoff sim ... --schematic``). With the
   core's coupling capacitors removed from a scratch copy of the deck, tt reads 815 Hz instead of
   616 Hz, and the 0.57 fF that Magic finds between PD and VO, beside Cm's 0.5 to 1 fF, alone costs 7%.
-- testmode: the step error is 5.7 to 15.6%, against 4.3 to 8.5% on the schematic. The difference is
+- testmode: the step error is 5.7 to 15.6%, against 4.3 to 8.5% on the schematic (``signoff sim
+  ... --schematic``). The difference is
   mostly the wiring between VO and VFB, which Cf counts and Ct does not.
 - The tester's TE pin (1 kOhm and 2 pF) stalled the transient after a light step while abstol was
   1e-16 A; TE is therefore the outermost rail, and abstol is 1e-15 A (see the design-failure notes).

@@ -3,7 +3,7 @@
 Sulith is a column of eight self-biased adaptive logarithmic photoreceptors for an always-on vision
 sensor, on SKY130 at 1.8 V. Each receptor's amplifier is biased by a mirror of the column's summed
 photocurrent plus a small floor from an on-chip pA reference, so the column draws 3.6 nA with 10 pA
-on every receptor (idle bench, tt) and its speed follows the light.
+on every receptor (idle bench, tt, in the sign-off run below) and its speed follows the light.
 A test port lets a production tester check every receptor's transient gain without light: test legs
 replace the photocurrent, a small capacitor steps each receptor's feedback node, and the selected
 output reaches the tester through an analog mux and a two-stage Miller buffer into 10 pF.
