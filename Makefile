@@ -5,7 +5,7 @@ LOCKED = $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sizing logic layout layout-png sim test pytest signoff blocks crossings clean
+.PHONY: all sizing logic flow layout layout-png sim test pytest signoff blocks crossings clean
 
 all: sizing logic
 
@@ -23,6 +23,11 @@ build/logic/test_ctrl.spice: rtl/test_ctrl.sv rtl/synth.ys rtl/netlist.py
 	yosys -q -l build/logic/synth.log -s rtl/synth.ys
 	$(PYTHON) rtl/netlist.py build/logic/test_ctrl.json $(KIT_CELLS) $@ --top test_ctrl \
 		--ports VDD VSS TE SEL EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7
+
+# STOCK OPENROAD FLOW
+# Slow and fast corners of the routed test logic, outputs in build/flow
+flow:
+	flow/run.sh
 
 # DRAWN CORE
 # The script runs every time: it takes a second, and a planted fault patches it.
