@@ -5,7 +5,7 @@ LOCKED = $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sizing logic logic-bench layout layout-png sim test pytest signoff blocks crossings clean
+.PHONY: all sizing logic logic-bench flow layout layout-png sim test pytest signoff blocks crossings clean
 
 all: sizing logic
 
@@ -27,6 +27,11 @@ build/logic/test_ctrl.spice: rtl/test_ctrl.sv rtl/synth.ys rtl/netlist.py
 # The self-checking bench and the reset test, RTL and netlist, in build/logic/bench
 logic-bench: logic
 	sh benches/logic/run.sh
+
+# STOCK OPENROAD FLOW
+# Slow and fast corners of the routed test logic, outputs in build/flow
+flow:
+	flow/run.sh
 
 # DRAWN CORE
 # The script runs every time: it takes a second, and a planted fault patches it.
