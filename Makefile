@@ -5,9 +5,9 @@ LOCKED = $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sizing logic logic-bench flow layout layout-png sim test pytest signoff blocks crossings clean
+.PHONY: all sizing logic logic-bench flow model staircase layout layout-png sim test pytest signoff blocks crossings clean
 
-all: sizing logic
+all: sizing logic model
 
 # GM/ID TABLES
 sizing: build/sizing/nfet_tt.csv
@@ -32,6 +32,19 @@ logic-bench: logic
 # Slow and fast corners of the routed test logic, outputs in build/flow
 flow:
 	flow/run.sh
+
+# RECEPTOR MODEL
+model: build/model/receptor.osdi
+
+build/model/receptor.osdi: model/receptor.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# The model alone on five decades of background, with parameters from the model bench at tt
+staircase: model logic layout
+	$(SIGNOFF) sim signoff/sulith.toml model --corner tt --out build/model/tt
+	$(PYTHON) model/staircase.py build/model/tt/spec/model/tt/model_cards.spice build/model/receptor.osdi \
+		--table doc/model_staircase.rst --plot doc/staircase.png
 
 # DRAWN CORE
 # The script runs every time: it takes a second, and a planted fault patches it.

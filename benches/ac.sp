@@ -21,9 +21,14 @@ vl7 L7 0 dc {ibg*1e9} ac {others*ibg*1e9}
 
 * The midband is taken at 30 Hz, well above the adaptation corner and below the loop's poles.
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 20 1 1meg
 meas ac mid find vdb(vo0) at=30
 meas ac f3db_hz when vdb(vo0)=mid-3 fall=last
+* response for the datasheet's plot
+let gain_db = vdb(vo0)
+wrdata response_one.dat gain_db
 alterparam others=1
 reset
 ac dec 20 1 1meg

@@ -29,7 +29,11 @@ vsel SELDRV 0 pwl(0 0 103m 0 103.000001m {vdd} 103.00005m {vdd} 103.000051m 0 10
 .csparam ctcf={pow(2.5+sw_cap_mim_dw*1e6, 2)/pow(7+sw_cap_mim_dw*1e6, 2)}
 .csparam swing={tstep}
 .control
+set wr_singlescale
+set wr_vecnames
 tran 10u 125m 0 50u
+* waveforms for the datasheet's plot
+wrdata testmode.dat v(aout) v(te) v(sel) v(tstep)
 meas tran before0 find v(aout) at=101m
 meas tran after0 find v(aout) at=101.5m
 meas tran before1 find v(aout) at=104m

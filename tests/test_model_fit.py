@@ -1,0 +1,196 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+import staircase  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+UT = fit.BOLTZMANN_OVER_Q * 300.15
+
+
+# TABLES AND LOGS
+
+def test_table_reads_rows():
+    table = fit.read_table(CASES / "model_table_good.dat", 3)
+    assert table.shape == (4, 3)
+    assert table[1, 2] == pytest.approx(2.68274805e-10)
+
+
+def test_table_garbled_fails():
+    with pytest.raises(fit.FitError):
+        fit.read_table(CASES / "model_table_garbled.dat", 3)
+
+
+def test_table_wrong_columns_or_missing_fails():
+    with pytest.raises(fit.FitError):
+        fit.read_table(CASES / "model_table_good.dat", 4)
+    with pytest.raises(fit.FitError):
+        fit.read_table(CASES / "no_such_table.dat", 3)
+
+
+def test_prints_read_by_name():
+    values = fit.read_prints((CASES / "model_prints.log").read_text(), ["vo_fb", "from_fb"])
+    assert values == {"vo_fb": pytest.approx(1.076574e-13), "from_fb": pytest.approx(1.248193e-12)}
+
+
+def test_prints_missing_twice_or_garbled_fail():
+    text = (CASES / "model_prints.log").read_text()
+    with pytest.raises(fit.FitError):
+        fit.read_prints(text, ["vo_fb", "bias_vs"])
+    with pytest.raises(fit.FitError):
+        fit.read_prints(text + "vo_fb = 2e-13\n", ["vo_fb"])
+    with pytest.raises(fit.FitError):
+        fit.read_prints(text.replace("1.076574e-13", "1.07x"), ["vo_fb"])
+
+
+# FITS ON DATA WITH KNOWN PARAMETERS
+
+def test_feedback_fit_recovers_its_parameters():
+    known = (2e-7, 0.80, -0.1, 0.5)
+    current = 1e-12 * 10 ** np.arange(0, 5.5, 0.25)
+    vpd = np.full_like(current, 0.45)
+    vs = np.full_like(current, 1.6)
+    vfb = fit.gate_for_current(known, current, vpd, vs, UT)
+    found, error = fit.fit_feedback(vfb, vpd, vs, current, UT)
+    assert error < 1e-3
+    assert found["kappa_fb"] == pytest.approx(0.80, rel=0.01)
+    assert found["vt_fb"] == pytest.approx(0.5, abs=0.005)
+    assert found["ispec_fb"] == pytest.approx(2e-7, rel=0.05)
+
+
+def test_mirror_fit_recovers_ratio_floor_and_clamp():
+    column = 8e-12 * 10 ** np.arange(0, 5.5, 0.25)
+    floor = 2.5e-10
+    vsg = np.array([bisect(lambda v: fit.diode_current((1e-6, 1.4, 0.35), v, UT) - (i + floor), 0.0, 1.5)
+                    for i in column])
+    ib = 1.25 * (column + floor)
+    load = ib / (1 + (ib / 1.3e-9) ** 2) ** 0.5
+    found, error = fit.fit_mirror(column, vsg, load, UT)
+    assert error < 1e-3
+    assert found["k"] == pytest.approx(1.25, rel=0.02)
+    assert found["ifloor"] == pytest.approx(floor, rel=0.05)
+    assert found["iclamp"] == pytest.approx(1.3e-9, rel=0.02)
+    assert found["n_b"] == pytest.approx(1.4, rel=0.02)
+
+
+def bisect(function, low, high):
+    for _ in range(100):
+        middle = (low + high) / 2
+        if (function(middle) > 0) == (function(high) > 0):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def test_amplifier_fit_is_a_straight_line():
+    vpd = np.linspace(0.39, 0.46, 15)
+    vo = np.linspace(0.6, 1.1, 15)
+    load = 1e-14 * np.exp((vpd + vo / 400) / (1.6 * UT))
+    found, error = fit.fit_amplifier(vpd, vo, load, 400, UT)
+    assert found["n_n"] == pytest.approx(1.6, rel=1e-4)
+    assert found["is_n"] == pytest.approx(1e-14, rel=1e-3)
+
+
+def test_amplifier_gain_and_its_sign():
+    vpd = np.linspace(0.400, 0.404, 201)
+    vo = 0.7 - 400 * (vpd - 0.402)
+    assert fit.amplifier_gain(vpd, vo, 0.7) == pytest.approx(400, rel=1e-6)
+    assert fit.amplifier_gain(vpd[::-1], vo[::-1], 0.7) == pytest.approx(400, rel=1e-6)
+    assert fit.amplifier_gain(vpd, 1.4 - vo, 0.7) == pytest.approx(-400, rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.amplifier_gain(vpd, vo, 2.0)
+
+
+def test_adaptive_fit_recovers_both_directions():
+    known = (1.5e-11, fit.pinch_off(5e-14, 1.5e-11, UT), 2.5e-17, 0.034, 2e-16)
+    v = np.linspace(-0.3, 0.35, 326)
+    current = fit.adaptive_current(known, v, UT)
+    found, error = fit.fit_adaptive(v, current, UT)
+    model = fit.adaptive_current((found["ispec_ad"], found["vp_ad"], found["iw"], found["vw"], found["ij"]), v, UT)
+    assert error < 0.01
+    assert np.allclose(model, current, rtol=0.03, atol=1e-16)
+    assert fit.adaptive_current(known, np.array([0.1]), UT)[0] == pytest.approx(5e-14 * (1 - math.exp(-0.1 / UT)), rel=0.05)
+
+
+def test_filter_fit_recovers_its_curve():
+    known = (1.4e-11, -0.15, 1e-16)
+    v = np.linspace(-0.2, 0.2, 201)
+    current = fit.filter_current(known, v, UT)
+    found, error = fit.fit_filter(v, current, UT)
+    model = fit.filter_current((found["ispec_f"], found["vp_f"], found["ij_f"]), v, UT)
+    assert error < 0.01
+    assert np.allclose(model, current, rtol=0.03, atol=1e-16)
+    assert np.all(current[v < -0.05] < 0) and np.all(current[v > 0.01] > 0)
+
+
+# STEP GAINS
+
+def step_wave(rise, fall):
+    time = np.linspace(0, 40e-3, 4001)
+    output = np.where(time >= 2e-3, 0.7 + rise, 0.7)
+    output = np.where(time >= 30e-3, 0.7 + rise - fall, output)
+    return time, np.column_stack([output, 0.7 + 2 * (output - 0.7)])
+
+
+def test_step_gains_known_answer():
+    rise = 0.4 * math.log(1.2)
+    time, outputs = step_wave(rise, rise)
+    gains = fit.step_gains(time, outputs)
+    assert gains[0] == pytest.approx([0.4, 0.8], rel=1e-6)
+    assert gains[1] == pytest.approx([0.4, 0.8], rel=1e-6)
+
+
+def test_step_gain_of_a_wrong_sign_is_negative():
+    time, outputs = step_wave(-0.05, -0.05)
+    assert np.all(fit.step_gains(time, outputs) < 0)
+
+
+def test_step_outside_the_run_fails():
+    time, outputs = step_wave(0.05, 0.05)
+    with pytest.raises(fit.FitError):
+        fit.step_gains(time[:2000], outputs[:2000])
+
+
+def test_worst_error_in_both_orders():
+    assert fit.worst_error_pct([0.40, 0.55], [0.40, 0.50]) == pytest.approx(10.0)
+    assert fit.worst_error_pct([0.55, 0.40], [0.50, 0.40]) == pytest.approx(10.0)
+    assert fit.worst_error_pct([0.36, 0.40], [0.40, 0.40]) == pytest.approx(10.0)
+
+
+def test_worst_error_refuses_bad_input():
+    with pytest.raises(fit.FitError):
+        fit.worst_error_pct([0.4], [0.4, 0.4])
+    with pytest.raises(fit.FitError):
+        fit.worst_error_pct([0.4], [0.0])
+    with pytest.raises(fit.FitError):
+        fit.worst_error_pct([], [])
+
+
+# STAIRCASE
+
+def test_staircase_schedule_and_light():
+    events, edges, starts, stop = staircase.schedule()
+    assert len(starts) == len(staircase.BACKGROUNDS) == 6
+    assert len(edges) == 2 * staircase.CYCLES * 6
+    pwl = [float(word) for word in staircase.light_pwl(events, stop).split()]
+    times = pwl[0::2]
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+    assert max(pwl[1::2]) == pytest.approx(1.2e-7 * 1e9)
+
+
+def test_staircase_level_gains_known_answer():
+    events, edges, starts, stop = staircase.schedule()
+    time = np.arange(0, stop, 1e-4)
+    light = np.array([events[max(i for i, (t, _) in enumerate(events) if t <= now)][1] for now in time[::50]])
+    output = np.repeat(0.4 * np.log(light), 50)[:time.size]
+    rows = staircase.level_gains(time, output, edges, starts)
+    for background, adapted, rising, falling in rows:
+        assert rising == pytest.approx(0.4, rel=0.01)
+        assert falling == pytest.approx(0.4, rel=0.01)
+        assert adapted == pytest.approx(0.4 * math.log(background), rel=1e-3)
