@@ -5,7 +5,7 @@ LOCKED = $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sizing logic logic-bench flow model staircase layout layout-png sim test pytest signoff blocks crossings clean
+.PHONY: all sizing logic logic-bench flow model staircase datasheet layout layout-png sim test pytest signoff blocks crossings clean
 
 all: sizing logic model
 
@@ -45,6 +45,19 @@ staircase: model logic layout
 	$(SIGNOFF) sim signoff/sulith.toml model --corner tt --out build/model/tt
 	$(PYTHON) model/staircase.py build/model/tt/spec/model/tt/model_cards.spice build/model/receptor.osdi \
 		--table doc/model_staircase.rst --plot doc/staircase.png
+
+# DATASHEET
+# The table and curves from the last signoff run of signoff/sulith.toml, and from ac and testmode
+# runs at each corner. The step response and the staircase come from make sim and make staircase.
+DATASHEET_CORNERS = tt ss_cold ff_hot
+
+datasheet: logic layout
+	$(PYTHON) tools/md_table.py build/signoff/sulith/spec/table.md --title "Electrical characteristics" \
+		--source "signoff run signoff/sulith.toml" > doc/datasheet_table.rst
+	for corner in $(DATASHEET_CORNERS); do \
+		$(SIGNOFF) sim signoff/sulith.toml ac testmode --corner $$corner --out build/datasheet/$$corner > build/datasheet.$$corner.log 2>&1; \
+	done
+	$(PYTHON) tools/datasheet_plots.py --values build/signoff/sulith/spec/values.csv --runs build/datasheet --out doc
 
 # DRAWN CORE
 # The script runs every time: it takes a second, and a planted fault patches it.

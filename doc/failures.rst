@@ -342,3 +342,41 @@ under one shared poly column, with the bypass and the replica at the left ends a
 the right ends and joined in li. VB keeps its single diffusion between xmtb and xmf1. MIDF now reads
 ad=0.122 and pd=1.42 on each side in the extracted netlist, against 0.063 and 0.72 when it was an
 uncontacted 0.3 um diffusion. The same run then passed, and the core kept its size.
+
+Model gain 12% high at 100 nA
+-----------------------------
+The first fit of Mfb (EKV, fitted on the log of the current over the light sweep to 100 nA) gave a
+transient gain of 0.58 V/e-fold at 100 nA against the extracted core's 0.52 at tt, and 12% high at
+ss_cold (model bench, first versions). The fit matched VFB within 2 mV but its slope against ln I at
+the top within only 8%, and the 20% step rose past the sweep's last point. Fix: the light sweep runs
+to 178 nA, Mfb is fitted on VFB and on its slope against ln I, and its kappa is linear in the gate
+voltage. The worst error is now 3.7 to 4.6% over the corners, still at 100 nA.
+
+Mirror ratio of 236 at ff_hot
+-----------------------------
+The load was first fitted as k times the column current plus the floor, which assumes that Mb is
+saturated. At ff_hot Mb runs on leakage at about 6 mV of Vsg with 10 pA per receptor, where its
+current is a fifth of what its gate drive gives a saturated Mp, and the fit returned k = 236 with the
+clamp holding every load (model bench at ff_hot). Fix: the load follows Mb's forward term at the
+measured Vsg, as Mp does in the circuit. k is now 0.73 to 0.88 at every corner, below the units'
+10/8 because the clamp devices in triode take a few mV of Mp's Vsg.
+
+Block runs slow under signoff's start-up file
+---------------------------------------------
+The model bench's DC sweeps took about 3 s a point (``dc_gain`` did not finish in 6 minutes), against
+0.2 s by hand. signoff's start-up file sets ``ngbehavior=hsa``, and under it every DC point of the
+receptor fell back to gmin stepping. The operating points agreed within 0.02% with and without it.
+Fix: ``model/fit.py`` runs its decks with a start-up file of its own that sets one thread only. The
+bench takes about a minute at each corner.
+
+OpenROAD flow: ABC given a 100 ps target
+----------------------------------------
+The stock flow read the SDC's 100 ns period as picoseconds and passed ``abc -D 100`` to synthesis
+(``make flow``, first version). Fix: ``ABC_CLOCK_PERIOD_IN_PS`` is 100000 in ``flow/config.mk``. The
+netlist came out the same for this design.
+
+OpenROAD flow: outputs in the flow's own tree
+---------------------------------------------
+The flow's work folder defaults to the folder that make runs in, and the installed flow tree is
+writable, so a run from there would leave results inside it. Fix: ``flow/run.sh`` sets ``WORK_HOME``
+under ``build/flow`` (or the run's own folder under signoff) and runs make from there.

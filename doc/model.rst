@@ -98,4 +98,4 @@ seconds, and is kept out of CI because it adds nothing that the rows do not judg
 
 The gain stays between 0.34 and 0.52 V/e-fold over the five decades. It rises above 10 nA, where
 Mfb leaves weak inversion, and falling edges read a few percent lower than rising ones because the
-pair opens exponentially below VO. A decade step adapts within about a second below 1 nA.
+pair opens exponentially below VO. A decade step settles within one to two seconds.

@@ -151,21 +151,23 @@ def diode_current(p, vsg, ut):
 
 
 def fit_mirror(column_current, vsg, load_current, ut):
-    """Mb from VS against the column current, then the mirror ratio and the clamp from the load."""
+    """Mb from VS against the column current, then the mirror ratio and the clamp from the load.
+    Mp sees Mb's Vsg with its drain far from the source, so its law is Mb's forward term alone:
+    at ff_hot Mb runs at a few mV of Vsg on its leakage and the two differ several times."""
     def diode_residual(x):
         floor = math.exp(x[3])
         model = diode_current((math.exp(x[0]), x[1], x[2]), vsg, ut)
         return np.log(np.maximum(model, 1e-30)) - np.log(column_current + floor)
     x, diode_error = least_squares(diode_residual, [math.log(1e-6), 1.3, 0.3, math.log(1e-10)])
-    floor = math.exp(x[3])
-    unclamped = column_current + floor
+    ispec, n, vt = math.exp(x[0]), x[1], x[2]
+    saturated = ispec * ekv((vsg - vt) / (n * ut))
 
     def load_residual(y):
-        ib = math.exp(y[0]) * unclamped
+        ib = math.exp(y[0]) * saturated
         model = ib / (1 + (ib / math.exp(y[1])) ** y[2]) ** (1 / y[2])
         return np.log(model) - np.log(load_current)
     y, load_error = least_squares(load_residual, [math.log(1.25), math.log(float(np.max(load_current))), 2.0])
-    parameters = {"ispec_b": math.exp(x[0]), "n_b": x[1], "vt_b": x[2], "ifloor": floor,
+    parameters = {"ispec_b": ispec, "n_b": n, "vt_b": vt, "ifloor": math.exp(x[3]),
                   "k": math.exp(y[0]), "iclamp": math.exp(y[1]), "m_clamp": y[2]}
     return parameters, max(diode_error, load_error)
 

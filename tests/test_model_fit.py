@@ -68,7 +68,7 @@ def test_mirror_fit_recovers_ratio_floor_and_clamp():
     floor = 2.5e-10
     vsg = np.array([bisect(lambda v: fit.diode_current((1e-6, 1.4, 0.35), v, UT) - (i + floor), 0.0, 1.5)
                     for i in column])
-    ib = 1.25 * (column + floor)
+    ib = 1.25 * 1e-6 * fit.ekv((vsg - 0.35) / (1.4 * UT))
     load = ib / (1 + (ib / 1.3e-9) ** 2) ** 0.5
     found, error = fit.fit_mirror(column, vsg, load, UT)
     assert error < 1e-3

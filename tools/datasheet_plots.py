@@ -59,6 +59,7 @@ def frequency_response(runs, out):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("VO per e-fold of light (V)")
     axis.set_xlim(1, 1e5)
+    axis.set_ylim(1e-3, 1)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
