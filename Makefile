@@ -53,7 +53,8 @@ DATASHEET_CORNERS = tt ss_cold ff_hot
 
 datasheet: logic layout
 	$(PYTHON) tools/md_table.py build/signoff/sulith/spec/table.md --title "Electrical characteristics" \
-		--source "signoff run signoff/sulith.toml" > doc/datasheet_table.rst
+		--source "signoff run signoff/sulith.toml" --view "drawn core extracted, other blocks schematic" \
+		> doc/datasheet_table.rst
 	for corner in $(DATASHEET_CORNERS); do \
 		$(SIGNOFF) sim signoff/sulith.toml ac testmode --corner $$corner --out build/datasheet/$$corner > build/datasheet.$$corner.log 2>&1; \
 	done

@@ -27,8 +27,11 @@ The table is the one that `signoff run signoff/sulith.toml` wrote for this versi
 receptors and the shared bias) is drawn by `layout/core.py` and simulated from its extracted netlist
 (Magic, capacitance only) in every column bench. slowbias, testbias, mux8, the buffer and the logic
 (the kit's transistor-level cells) stay schematics, which is why signoff reports each row "on the
-schematic". There is no model yet. The stretch row on overshoot at 100 nA and the rows of the model,
-the logic bench and the flow are listed in `signoff/pending`; the last row is the project's own.
+schematic". The model row compares the Verilog-A model (`doc/model.rst`) with the extracted core at
+each corner, the logic rows run the RTL and the synthesised netlist in Icarus, and the flow rows
+come from the test logic routed by the kit's stock OpenROAD flow. The stretch row on overshoot at
+100 nA is listed in `signoff/pending`, and the last row is the project's own. `doc/datasheet.rst`
+is the datasheet, with the production-test procedure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,12 +48,12 @@ the logic bench and the flow are listed in `signoff/pending`; the last row is th
 | Whole column, eight backgrounds from 10 pA to 100 nA, gain of every receptor | at least 0.25, at most 0.6 | 0.52967 | V/e-fold | ff_hot ilo=1e-11 | 0.33464 | 0.52967 | met on the schematic |
 | Whole column, 10 pA to 100 nA, over a fixed-seed mismatch run (typical) | at least 0.25, at most 0.6 | 0.5293 | V/e-fold | tt ilo=1e-11 sample 2 | 0.35311 | 0.5293 | met on the schematic |
 | Overshoot on a 20% step of the whole column's mixed scene, 10 pA to 100 nA | at most 25 | 7.9028 | % | tt ilo=1e-11 | 0.060355 | 7.9028 | met on the schematic |
-| Verilog-A model against the transistors on transient gain, parameters from this corner's block runs | at most 10 |  | % |  |  |  | not measured |
-| Self-checking bench of the test logic against its model | at most 0 |  | count |  |  |  | not measured |
-| Outputs still unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
-| Test logic through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 |  | count |  |  |  | not measured |
-| Worst setup or hold slack of the routed test logic, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the routed test logic, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Verilog-A model against the transistors on transient gain, parameters from this corner's block runs | at most 10 | 4.61 | % | ff_hot | 3.723 | 4.61 | met on the schematic |
+| Self-checking bench of the test logic against its model | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Outputs still unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Test logic through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst setup or hold slack of the routed test logic, slow corner, 5% derate | at least 0 | 1.0334 | ns | tt | 1.0334 | 1.0334 | met |
+| Worst setup or hold slack of the routed test logic, fast corner, 5% derate | at least 0 | 0.2104 | ns | tt | 0.2104 | 0.2104 | met |
 | Adapted-output spread across the column, untrimmed, 10 pA (mismatch, typical) | at most 20 | 8.4911 | mV | tt sample 5 | 2.2458 | 8.4911 | met on the schematic (stretch) |
 | Overshoot on a 20% step at 100 nA | at most 10 | 10.394 | % | ff_hot ibg=1e-07 | 0.037101 | 10.394 | missed on the schematic (stretch) |
 | Transient gain 5 ms after a 20% step, all eight receptors at 1 pA (typical) | at least 0.25, at most 0.6 | 0.35652 | V/e-fold | tt ibg=1e-12 | 0.35652 | 0.36879 | met on the schematic |
@@ -68,7 +71,7 @@ KLayout and Magic, an LVS match, and the row core_gain on the extracted core at 
 
 ## Use
 
-    make            # gm/ID tables and the logic netlist, from source
+    make            # gm/ID tables, the logic netlist and the compiled model, from source
     make test       # pytest, the core's layout, then signoff run on every configuration in
                     # signoff/, then signoff/pending
 
@@ -76,7 +79,12 @@ KLayout and Magic, an LVS match, and the row core_gain on the extracted core at 
 `doc/core_layout.png` from it with KLayout's Python module. `make sim` runs the step bench at typical
 and plots the receptors' response into `doc/response.png`. `make blocks` repeats the block runs and
 `make crossings` the runs at the crossings of the specification's ranges, both recorded in
-`doc/blocks.rst`.
+`doc/blocks.rst`. `make model` compiles `model/receptor.va` with OpenVAF, and `make staircase` runs
+the model alone on five decades of background (`doc/model.rst`). `make logic-bench` runs the logic's
+self-checking bench and reset test, and `make flow` takes the logic through the stock OpenROAD flow
+for sky130hd and times it at the slow and fast corners with a 5% derate (about 1.5 minutes on one
+thread, outputs in `build/flow`). `make datasheet` renders the datasheet's table and curves from the
+last sign-off run. `make sim`, `make staircase` and `make datasheet` need matplotlib.
 
 The sign-off tool `signoff` is a tool this project needs (it is on the machine's PATH). It judges the
 benches against the specification's locked limits in `signoff/sulith.limits.toml` (the column) and
@@ -90,13 +98,16 @@ in `signoff/pending`.
 |---|---|
 | spice/ | one block a file: receptor, bias, slowbias, core, testbias, mux8, buffer, column |
 | rtl/ | test_ctrl.sv and its Yosys script and SPICE writer |
-| benches/ | the sign-off decks, the photodiode model and the tester rig; blocks/ holds block runs |
+| model/ | the Verilog-A model, its block-run decks and parameter fit, and the staircase |
+| flow/ | the OpenROAD flow script, its settings and constraints, and the slack and violation reports |
+| benches/ | the sign-off decks, the photodiode model and the tester rig; blocks/ holds block runs and logic/ the logic's testbenches |
 | sizing/ | the gm/ID table generator (`make sizing`) |
 | layout/ | the gdstk script of the core and its picture generator |
 | tools/ | measurement code (step figures, block runs, plots) |
 | tests/ | pytest tests of the measurement code; cases/ holds inputs written here, faults/ the planted faults |
-| doc/ | design review table, design-failure notes, block-run records, the layout notes |
+| doc/ | datasheet, model notes, design review table, design-failure notes, block-run records, the layout notes |
 | signoff/ | the configuration, the locked limits and the pending list |
 
-The machine image provides ngspice 45, Yosys, the SKY130 kit under `$PDK_ROOT` and `signoff`;
+The machine image provides ngspice 45, Yosys (with read_slang), OpenVAF, Icarus Verilog, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and `signoff`;
 `.ci/run` installs make, numpy, pytest and gdstk.
