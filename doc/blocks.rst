@@ -32,6 +32,15 @@ We read from this run:
   add to it (next run).
 - VB starts within 0.1 uV of VS (``f0``) at every corner, since the filter sits in its own well on VS.
 
+Start-up on the light alone
+---------------------------
+In a copy of the project with the four floor sinks of the bias gated by VSS instead of VNS, the ramp
+bench (VDD from 0 V in 1 ms, 10 pA on every receptor, 3 s) ran on the schematic with
+``signoff sim signoff/sulith.toml ramp --corner CORNER --schematic``. Every output ended within
+2.6 mV at tt, 2.3 mV at ss_cold and 0.001 mV at ff_hot of its adapted level, against 50 mV, so the
+light starts the column without the amplifier floor. Ib0 stays in this run, about 0.3 pA against the
+column's 80 pA, because it is also the gate drive of the bias filter.
+
 Headroom
 --------
 The core sees uniform light from 10 pA to 120 nA, and each level settles for 0.5 s. VO is also the

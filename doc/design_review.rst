@@ -77,8 +77,9 @@ are listed in ``signoff/pending``.
      - minor
      - Ib0 is the replica current of the bias filter, about 0.3 pA, drawn from VS. The amplifier floor
        (finding 15) is a separate sink on VS.
-     - Dark start-up from the supply ramp (``make blocks``). Start-up with Ib0 removed is not run,
-       because Ib0 is also the filter's gate drive here.
+     - Dark start-up from the supply ramp (``make blocks``). The ramp bench at 10 pA with the floor
+       sinks off passes at tt, ss_cold and ff_hot (patched copy, ``doc/blocks.rst``). Ib0 itself
+       stays in that run, because it is also the filter's gate drive here.
    * - 10
      - A shared TSTEP steps all eight outputs and pulls VB through the Mp overlaps.
      - serious
