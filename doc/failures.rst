@@ -380,3 +380,23 @@ OpenROAD flow: outputs in the flow's own tree
 The flow's work folder defaults to the folder that make runs in, and the installed flow tree is
 writable, so a run from there would leave results inside it. Fix: ``flow/run.sh`` sets ``WORK_HOME``
 under ``build/flow`` (or the run's own folder under signoff) and runs make from there.
+
+Amplifier current set by leakage at ff_hot
+------------------------------------------
+At ff_hot each amplifier runs at 1.0 nA with 10 pA on every receptor, where the light and the floor
+ask for about 0.4 nA, and the dark core draws 8.7 nA (headroom and start-up block runs). The lvt Mb
+carries its share of the column's 0.3 nA at 7 mV of Vsg, in its linear region, because its
+zero-bias current at ff, 70 C is larger than that. Each Mp unit sees the same Vsg with its drain far
+from its source and carries several times more, up to the clamp. Three changes of the shared unit,
+each in Mb and in every Mp (headroom block run, scratch copies of the schematic):
+
+- W=1 um in place of 2 um at L=4: 0.90 nA at 10 pA and ff_hot, 9% less, because these narrow pfets
+  do not scale with W. VS - PD at 120 nA and ss_cold 0.43 V.
+- L=8 um in place of 4 um at W=2: 0.69 nA, 31% less. VS - PD at 120 nA and ss_cold 0.41 V, but ten
+  units at L=8 do not fit the receptor cell's 35 um strips.
+- pfet_01v8 in place of the lvt device: 0.36 nA, so the amplifier follows the light again, but VS -
+  PD at 120 nA and ss_cold falls to 20 mV, where Mfb leaves saturation (the first cut's fault).
+
+None was kept. The supply row is judged at tt, where the column draws 3.6 nA. Removing the leakage
+needs a unit of higher threshold and several times the W/L of today's, which means redrawing the
+receptor cell.
