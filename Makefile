@@ -43,7 +43,7 @@ build/model/receptor.osdi: model/receptor.va
 # The model alone on five decades of background, with parameters from the model bench at tt
 staircase: model logic layout
 	$(SIGNOFF) sim signoff/sulith.toml model --corner tt --out build/model/tt
-	$(PYTHON) model/staircase.py build/model/tt/spec/model/tt/model_cards.spice build/model/receptor.osdi \
+	$(PYTHON) model/staircase.py build/model/tt/spec/model/tt/model_cards.spice \
 		--table doc/model_staircase.rst --plot doc/staircase.png
 
 # DATASHEET
@@ -82,7 +82,7 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: logic layout model
 	@status=0; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -3,11 +3,12 @@ Sulith photoreceptor column
 
 Sulith is a column of eight adaptive logarithmic photoreceptors for an always-on vision sensor, on
 SKY130 at 1.8 V. Each receptor turns its photocurrent into a voltage that follows the logarithm of
-the light, with a transient gain of about 0.4 V per e-fold for changes faster than about 0.1 s and
-a slow adaptation that removes the background. The amplifiers are biased by a mirror of the
-column's own summed photocurrent, so the column draws about 3.6 nA in a scene of 10 pA per
-receptor and speeds up as the light grows. A test port lets a production tester check each
-receptor's transient gain without light.
+the light, with a transient gain of 0.33 to 0.53 V per e-fold (sign-off table below) for changes
+faster than about 0.1 s, and a slow adaptation that removes the background. The amplifiers are
+biased by a mirror of the column's own summed photocurrent, so the column draws about 3.6 nA in a
+scene of 10 pA per receptor at tt (idle bench, in the sign-off run of the table below) and speeds up
+as the light grows. A test port lets a production tester check each receptor's transient gain
+without light.
 
 Every figure below names the run that made it. "Extracted" means the drawn core (eight receptors
 and the shared bias) simulated from its layout with Magic's capacitance extraction, with the other
@@ -104,7 +105,7 @@ bench (``make sim``, extracted).
 
 Frequency response of receptor 0 to light modulated on it alone at 10 pA
 (``signoff sim signoff/sulith.toml ac --corner CORNER``, extracted). The upper -3 dB corners are
-474 to 1289 Hz over the corners.
+474 to 1289 Hz over the corners (bandwidth row of the sign-off table).
 
 .. image:: frequency_response.png
 

@@ -69,7 +69,8 @@ Model against transistors
 The stimulus is two scenes of eight receptors with their photodiode models and 10 fF loads. In the
 mixed scene receptor k sees 10 pA x 10^(4k/7), from 10 pA to 100 nA, and in the uniform scene all
 eight see 10 pA. Every receptor's light rises by 20% at 2 ms and falls back at 30 ms, and the
-transient gain is read 5 ms after each edge. ``model.gain_error_pct`` is the largest difference of
+transient gain is read 5 ms after each edge against the mean of the 0.5 ms before it, with the step
+bench's own measurement (``tools/step_figures.py``). ``model.gain_error_pct`` is the largest difference of
 the 32 gains from those of the extracted core, over the transistors' gain.
 
 .. include:: model_compare.rst
@@ -89,8 +90,9 @@ Staircase
 ``make staircase`` runs the model bench at tt for its parameters and then the model alone: all
 eight receptors step through six backgrounds from 1 pA to 100 nA, five decades, each held for 2 s
 and then carrying ten periods of a 5 Hz square wave of 20% contrast. The table gives each level's
-adapted output and its transient gain 5 ms after the edges of the last four periods. It takes a few
-seconds, and is kept out of CI because it adds nothing that the rows do not judge.
+adapted output and its transient gain 5 ms after the edges of the last four periods, taken as the
+step bench takes it. The model run takes about 25 s after the model bench's minute, and is kept out
+of CI because it adds nothing that the rows do not judge.
 
 .. include:: model_staircase.rst
 

@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,43 +11,29 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from step_figures import MeasureError, read_waves, step_gain  # noqa: E402
+
 BLOCKS = ROOT / "model" / "blocks"
+OSDI = ROOT / "build" / "model" / "receptor.osdi"
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
-GAIN_AT = 5e-3                      # s after each step
 STEPS = [(2e-3, 1.2), (30e-3, 1 / 1.2)]
 SCENES = ["mixed", "uniform"]
 LIGHT_ROW = 4                       # 10 pA in dc_light's sweep, 1 pA x 10^(row/4)
 
 
-class FitError(Exception):
+class FitError(MeasureError):
     pass
 
 
 # TABLES AND LOGS
 
 def read_table(path, columns):
-    """Rows of an ngspice wrdata file with a header line; the first column is the scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise FitError(f"{path}: empty")
-    names = lines[0].split()
+    """An ngspice wrdata file of exactly this many columns, the first its scale."""
+    names, data = read_waves(path, scale=None)
     if len(names) != columns:
-        raise FitError(f"{path}: {len(names)} columns in the header, {columns} expected")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != columns or not all(map(math.isfinite, values)):
-            raise FitError(f"{path}:{number}: {len(values)} values for {columns} columns")
-        rows.append(values)
-    if len(rows) < 3:
-        raise FitError(f"{path}: only {len(rows)} rows")
-    return np.array(rows)
+        raise FitError(f"{path}: {len(names)} columns, {columns} expected")
+    return data
 
 
 def read_prints(text, names):
@@ -256,16 +241,9 @@ def fit_filter(v, current, ut):
 
 # STEP GAINS
 
-def step_gains(time, outputs, steps=STEPS, after=GAIN_AT):
-    """Transient gain in V/e-fold of every output at each step: dVO / ln(light ratio)."""
-    gains = []
-    for when, ratio in steps:
-        if when - 0.2e-3 < time[0] or when + after > time[-1]:
-            raise FitError(f"the step at {when:g} s and its read lie outside the run")
-        before = np.array([np.interp(when - 0.1e-3, time, column) for column in outputs.T])
-        later = np.array([np.interp(when + after, time, column) for column in outputs.T])
-        gains.append((later - before) / math.log(ratio))
-    return np.array(gains)
+def step_gains(time, outputs, steps=STEPS):
+    """Transient gain in V/e-fold of every output at each step, as the step bench takes it."""
+    return np.array([[step_gain(time, column, when, ratio)[0] for column in outputs.T] for when, ratio in steps])
 
 
 def worst_error_pct(model, transistors):
@@ -398,6 +376,15 @@ def loop_figures(parameters, ut):
     return loop_gain, g0
 
 
+def check_osdi():
+    """The model as make model compiled it, never older than its source."""
+    source = ROOT / "model" / "receptor.va"
+    if not OSDI.is_file():
+        raise FitError(f"{OSDI} is missing: run make model")
+    if OSDI.stat().st_mtime < source.stat().st_mtime:
+        raise FitError(f"{OSDI} is older than {source}: run make model")
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -408,13 +395,7 @@ def main():
         print(f"fit.py: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 1
     try:
-        openvaf = shutil.which("openvaf")
-        if openvaf is None:
-            raise FitError("openvaf is not on PATH")
-        built = subprocess.run([openvaf, str(ROOT / "model" / "receptor.va"), "-o", str(folder / "receptor.osdi")],
-                               capture_output=True, text=True)
-        if built.returncode != 0:
-            raise FitError("openvaf: " + built.stdout + built.stderr)
+        check_osdi()
 
         parameters, errors, point = block_runs(folder, header, netlist, ut)
         (folder / "model_cards.spice").write_text(model_cards(parameters))
@@ -424,13 +405,13 @@ def main():
         common = {"HEADER": header, "ROOT": ROOT}
         run_deck(folder, "transistors", fill(template, dict(common, CIRCUIT=transistors, OSDI="", NAME="transistors")))
         run_deck(folder, "model", fill(template, dict(common, CIRCUIT=MODEL_CIRCUIT, NAME="model",
-                                                      OSDI=f"pre_osdi {folder / 'receptor.osdi'}")))
+                                                      OSDI=f"pre_osdi {OSDI}")))
         gains = {}
         for name in ("transistors", "model"):
             gains[name] = np.concatenate([
                 step_gains(*split(read_table(folder / f"{name}_{scene}.dat", 9))).ravel() for scene in SCENES])
         error_pct = worst_error_pct(gains["model"], gains["transistors"])
-    except (FitError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"fit.py: {error}", file=sys.stderr)
         return 1
 

@@ -5,13 +5,12 @@ import argparse
 import math
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fit import MODEL_CIRCUIT, FitError, read_table, step_gains  # noqa: E402
+from fit import MODEL_CIRCUIT, OSDI, MeasureError, check_osdi, read_table, run_deck, step_gains  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BACKGROUNDS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7]
@@ -66,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 pre_osdi {osdi}
-tran 100u {stop:.6g} 0 200u
+tran 50u {stop:.6g} 0 50u
 wrdata staircase.dat v(vo0) v(vb) v(vs)
 .endc
 .end
@@ -81,7 +80,7 @@ def level_gains(time, output, edges, starts):
         own = [(when, ratio) for when, ratio in edges if start < when < end]
         read = own[-2 * READ_CYCLES:]
         if len(read) != 2 * READ_CYCLES:
-            raise FitError(f"level {index} has {len(own)} edges")
+            raise MeasureError(f"level {index} has {len(own)} edges")
         gains = step_gains(time, np.asarray(output)[:, None], read).ravel()
         rising = float(np.mean([gain for gain, (_, ratio) in zip(gains, read) if ratio > 1]))
         falling = float(np.mean([gain for gain, (_, ratio) in zip(gains, read) if ratio < 1]))
@@ -121,30 +120,24 @@ def plot(time, output, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cards", help="model_cards.spice written by the model bench")
-    parser.add_argument("osdi", help="the compiled model")
+    parser.add_argument("--work", default="build/model/staircase", help="folder for the deck and its results")
     parser.add_argument("--table", required=True)
     parser.add_argument("--plot", required=True)
     args = parser.parse_args(argv)
-    for path in (args.cards, args.osdi):
-        if not Path(path).is_file():
-            print(f"staircase: no file {path}", file=sys.stderr)
-            return 1
 
     events, edges, starts, stop = schedule()
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set num_threads=1\n")
-        Path(folder, "staircase.sp").write_text(
-            deck(Path(args.cards).resolve(), Path(args.osdi).resolve(), light_pwl(events, stop), stop))
-        done = subprocess.run(["ngspice", "-b", "staircase.sp"], cwd=folder, capture_output=True, text=True,
-                              env={"SPICE_USERINIT_DIR": folder, "PATH": "/usr/local/bin:/usr/bin:/bin"})
-        try:
-            if done.returncode != 0:
-                raise FitError("ngspice: " + done.stdout[-2000:] + done.stderr[-2000:])
-            table = read_table(Path(folder, "staircase.dat"), 4)
-            rows = level_gains(table[:, 0], table[:, 1], edges, starts)
-        except FitError as error:
-            print(f"staircase: {error}", file=sys.stderr)
-            return 1
+    folder = Path(args.work).resolve()
+    try:
+        check_osdi()
+        if not Path(args.cards).is_file():
+            raise MeasureError(f"no file {args.cards}")
+        folder.mkdir(parents=True, exist_ok=True)
+        run_deck(folder, "staircase", deck(Path(args.cards).resolve(), OSDI, light_pwl(events, stop), stop))
+        table = read_table(folder / "staircase.dat", 4)
+        rows = level_gains(table[:, 0], table[:, 1], edges, starts)
+    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"staircase: {error}", file=sys.stderr)
+        return 1
     write_table(rows, args.table, f"parameters {args.cards}")
     plot(table[:, 0], table[:, 1], args.plot)
     for background, adapted, rising, falling in rows:

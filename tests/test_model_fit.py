@@ -17,19 +17,19 @@ UT = fit.BOLTZMANN_OVER_Q * 300.15
 
 def test_table_reads_rows():
     table = fit.read_table(CASES / "model_table_good.dat", 3)
-    assert table.shape == (4, 3)
-    assert table[1, 2] == pytest.approx(2.68274805e-10)
+    assert table.shape == (10, 3)
+    assert table[1, 2] == pytest.approx(2.6826e-10)
 
 
 def test_table_garbled_fails():
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.read_table(CASES / "model_table_garbled.dat", 3)
 
 
 def test_table_wrong_columns_or_missing_fails():
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.read_table(CASES / "model_table_good.dat", 4)
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.read_table(CASES / "no_such_table.dat", 3)
 
 
@@ -133,8 +133,8 @@ def test_filter_fit_recovers_its_curve():
 
 def step_wave(rise, fall):
     time = np.linspace(0, 40e-3, 4001)
-    output = np.where(time >= 2e-3, 0.7 + rise, 0.7)
-    output = np.where(time >= 30e-3, 0.7 + rise - fall, output)
+    output = np.where(time > 2e-3, 0.7 + rise, 0.7)
+    output = np.where(time > 30e-3, 0.7 + rise - fall, output)
     return time, np.column_stack([output, 0.7 + 2 * (output - 0.7)])
 
 
@@ -151,9 +151,14 @@ def test_step_gain_of_a_wrong_sign_is_negative():
     assert np.all(fit.step_gains(time, outputs) < 0)
 
 
+def test_step_gain_is_the_step_benchs():
+    time, outputs = step_wave(0.05, 0.05)
+    assert fit.step_gains(time, outputs)[0, 0] == pytest.approx(fit.step_gain(time, outputs[:, 0], 2e-3, 1.2)[0])
+
+
 def test_step_outside_the_run_fails():
     time, outputs = step_wave(0.05, 0.05)
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.step_gains(time[:2000], outputs[:2000])
 
 
@@ -187,7 +192,7 @@ def test_staircase_schedule_and_light():
 def test_staircase_level_gains_known_answer():
     events, edges, starts, stop = staircase.schedule()
     time = np.arange(0, stop, 1e-4)
-    light = np.array([events[max(i for i, (t, _) in enumerate(events) if t <= now)][1] for now in time[::50]])
+    light = np.array([events[max(i for i, (t, _) in enumerate(events) if t < now or i == 0)][1] for now in time[::50]])
     output = np.repeat(0.4 * np.log(light), 50)[:time.size]
     rows = staircase.level_gains(time, output, edges, starts)
     for background, adapted, rising, falling in rows:

@@ -54,7 +54,9 @@ def frequency_response(runs, out):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         path = Path(runs) / corner / "spec" / "ac" / corner / "response_one.dat"
-        data = read_response(path)
+        names, data = read_waves(path, scale="frequency")
+        if names != ["frequency", "gain_db"]:
+            raise MeasureError(f"{path}: columns {names}, not frequency gain_db")
         axis.loglog(data[:, 0], 10 ** (data[:, 1] / 20), color=COLOURS[corner], label=corner)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("VO per e-fold of light (V)")
@@ -86,20 +88,6 @@ def test_step(runs, out):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out)
-
-
-def read_response(path):
-    """Frequency and gain in dB, as the ac bench writes them."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().split("\n")
-    if lines[0].split() != ["frequency", "gain_db"]:
-        raise MeasureError(f"{path}: the header is not frequency gain_db")
-    data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 10:
-        raise MeasureError(f"{path}: not two columns of numbers")
-    return data
 
 
 def main(argv=None):

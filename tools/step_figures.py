@@ -21,15 +21,16 @@ class MeasureError(Exception):
     pass
 
 
-def read_waves(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_waves(path, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames. The first
+    column must be the named scale (None takes any), rising through the file."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header starting with time")
+    if len(names) < 2 or (scale is not None and names[0] != scale):
+        raise MeasureError(f"{path}: first line is not a header starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -45,7 +46,7 @@ def read_waves(path):
         raise MeasureError(f"{path}: only {len(rows)} rows")
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {names[0]} runs backwards")
     return names, data
 
 
@@ -64,16 +65,20 @@ def window(time, signal, start, stop):
     return time[inside], signal[inside]
 
 
-def step_figures(time, signal, at, ratio):
-    """Gain in V per e-fold, overshoot in % and ripple in mV for a light step by ratio at time at."""
+def step_gain(time, signal, at, ratio):
+    """Transient gain in V per e-fold GAIN_AT after a light step by ratio at time at, and the
+    level before the step."""
     if ratio <= 0 or ratio == 1:
         raise MeasureError(f"step ratio {ratio} is not a change of light")
-    efolds = math.log(ratio)
-    sense = 1.0 if efolds > 0 else -1.0
     _, before = window(time, signal, at - BASELINE, at)
     base = float(np.mean(before))
+    return (value_at(time, signal, at + GAIN_AT) - base) / math.log(ratio), base
 
-    gain = (value_at(time, signal, at + GAIN_AT) - base) / efolds
+
+def step_figures(time, signal, at, ratio):
+    """Gain in V per e-fold, overshoot in % and ripple in mV for a light step by ratio at time at."""
+    gain, base = step_gain(time, signal, at, ratio)
+    sense = 1.0 if ratio > 1 else -1.0
 
     # Adaptation envelope, extrapolated back over the ringing
     fit_time, fit_signal = window(time, signal, at + FIT_FROM, at + FIT_TO)

@@ -12,7 +12,7 @@ fail() {
     exit 1
 }
 
-for tool in iverilog vvp make; do
+for tool in iverilog vvp; do
     command -v $tool >/dev/null || fail "$tool not found"
 done
 for file in "$CELLS/primitives.v" "$CELLS/sky130_fd_sc_hd.v"; do
@@ -20,10 +20,10 @@ for file in "$CELLS/primitives.v" "$CELLS/sky130_fd_sc_hd.v"; do
 done
 
 # GATE-LEVEL NETLIST
+# Built by make logic before any bench runs; the bench never rewrites what the SPICE benches read.
 mkdir -p "$WORK"
-make -s logic >"$WORK/make.log" 2>&1 || { cat "$WORK/make.log" >&2; fail "make logic failed"; }
-
-test -s build/logic/test_ctrl.v || fail "make logic wrote no build/logic/test_ctrl.v"
+test -s build/logic/test_ctrl.v || fail "no build/logic/test_ctrl.v: run make logic"
+test build/logic/test_ctrl.v -nt rtl/test_ctrl.sv || fail "build/logic/test_ctrl.v is older than rtl/test_ctrl.sv: run make logic"
 
 # The netlist's module takes a new name, so that the benches can hold it beside the RTL.
 sed 's/^module test_ctrl(/module test_ctrl_gates(/' build/logic/test_ctrl.v >"$WORK/test_ctrl_gates.v"

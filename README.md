@@ -48,7 +48,7 @@ is the datasheet, with the production-test procedure.
 | Whole column, eight backgrounds from 10 pA to 100 nA, gain of every receptor | at least 0.25, at most 0.6 | 0.52967 | V/e-fold | ff_hot ilo=1e-11 | 0.33464 | 0.52967 | met on the schematic |
 | Whole column, 10 pA to 100 nA, over a fixed-seed mismatch run (typical) | at least 0.25, at most 0.6 | 0.5293 | V/e-fold | tt ilo=1e-11 sample 2 | 0.35311 | 0.5293 | met on the schematic |
 | Overshoot on a 20% step of the whole column's mixed scene, 10 pA to 100 nA | at most 25 | 7.9028 | % | tt ilo=1e-11 | 0.060355 | 7.9028 | met on the schematic |
-| Verilog-A model against the transistors on transient gain, parameters from this corner's block runs | at most 10 | 4.61 | % | ff_hot | 3.723 | 4.61 | met on the schematic |
+| Verilog-A model against the transistors on transient gain, parameters from this corner's block runs | at most 10 | 4.561 | % | ff_hot | 3.723 | 4.561 | met on the schematic |
 | Self-checking bench of the test logic against its model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Test logic through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
