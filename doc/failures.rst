@@ -400,3 +400,13 @@ each in Mb and in every Mp (headroom block run, scratch copies of the schematic)
 None was kept. The supply row is judged at tt, where the column draws 3.6 nA. Removing the leakage
 needs a unit of higher threshold and several times the W/L of today's, which means redrawing the
 receptor cell.
+
+Model bench read its gains its own way
+--------------------------------------
+The first model bench took each transient gain against the output 0.1 ms before the step, while the
+step bench takes it against the mean of the 0.5 ms before, and it read its tables with a reader of
+its own. Both views of the model row were therefore measured by code that the step bench's tests do
+not cover. Fix: ``model/fit.py`` and ``model/staircase.py`` call ``step_gain`` and ``read_waves`` of
+``tools/step_figures.py``. model_gain moved from 3.80 to 3.77% at tt and from 4.61 to 4.56% at ff_hot
+(``signoff run signoff/sulith.toml``), and the staircase's run needed a 50 us step limit so that the
+0.5 ms before each edge holds enough points.
