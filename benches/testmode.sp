@@ -25,8 +25,9 @@ vte TEDRV 0 pwl(0 0 1m 0 1.000001m {vdd})
 vtstep TSTEPDRV 0 pwl(0 0 101m 0 101.0001m {tstep} 102m {tstep} 102.0001m 0 104m 0 104.0001m {tstep} 105m {tstep} 105.0001m 0 107m 0 107.0001m {tstep} 108m {tstep} 108.0001m 0 110m 0 110.0001m {tstep} 111m {tstep} 111.0001m 0 113m 0 113.0001m {tstep} 114m {tstep} 114.0001m 0 116m 0 116.0001m {tstep} 117m {tstep} 117.0001m 0 119m 0 119.0001m {tstep} 120m {tstep} 120.0001m 0 122m 0 122.0001m {tstep} 123m {tstep} 123.0001m 0)
 vsel SELDRV 0 pwl(0 0 103m 0 103.000001m {vdd} 103.00005m {vdd} 103.000051m 0 106m 0 106.000001m {vdd} 106.00005m {vdd} 106.000051m 0 109m 0 109.000001m {vdd} 109.00005m {vdd} 109.000051m 0 112m 0 112.000001m {vdd} 112.00005m {vdd} 112.000051m 0 115m 0 115.000001m {vdd} 115.00005m {vdd} 115.000051m 0 118m 0 118.000001m {vdd} 118.00005m {vdd} 118.000051m 0 121m 0 121.000001m {vdd} 121.00005m {vdd} 121.000051m 0 124m 0 124.000001m {vdd} 124.00005m {vdd} 124.000051m 0)
 
-* Ct over Cf of the drawn capacitors at this corner, both MIM units, so the area offset dw counts.
-.csparam ctcf={pow(2.5+sw_cap_mim_dw*1e6, 2)/pow(7+sw_cap_mim_dw*1e6, 2)}
+* Ct over Cf as drawn: one MIM unit against eight of the same shape, so dw cancels and the tester
+* uses the same ratio.
+.csparam ctcf={1/8}
 .csparam swing={tstep}
 .control
 set wr_singlescale

@@ -21,10 +21,9 @@ MAD_UNITS = 6                # in series, two to a strip, three strips
 MAR = (0.42, 2.0)
 MAS = (0.42, 8.0)
 MW = (0.42, 1.0)
-MIM_SIDE = 7.0               # Cf and every Ca unit
-CA_UNITS = 11
-CT_SIDE = 2.5
-MIM_PITCH = 8.5              # 4 x 4 grid in the receptor cell
+MIM_UNIT = 2.5               # Ct, and every unit of Cf and Ca
+CF_UNITS = 8
+CA_UNITS = 79
 
 # BIAS SIZES (spice/bias.sp)
 MB_UNITS = 8                 # one in each receptor cell
@@ -38,6 +37,7 @@ MTB = (0.42, 2.0)
 MTI = (0.42, 0.5)
 MTP = (0.42, 0.5)
 FILTER_WELL = "VS"           # well of the filter pair, its replica and the bypass
+CLAMP_NETS = [["VC", "C1", "C2", "C3"], ["C6", "C5", "C4", "C3"], ["C6", "C7", "VDD"]]   # strips, left to right
 MC = (2.0, 8.0)
 MC_UNITS = 8
 MI = (16.0, 0.15)
@@ -65,6 +65,8 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
@@ -84,6 +86,11 @@ CAPM_BOTTOM = 0.2            # met3 around a capm, as the kit's generator draws 
 GRID_PLATE = 0.15            # met3 around a capm in the receptor grid, so a 1.5 um gap keeps capm.11
 CAPM_CLEAR = 1.6             # capm to unrelated met3, over the 1.34 of capm.11
 VIA3_PITCH = 1.2
+MIM_GAP = 0.84               # capm.2a, between units on one plate
+GROUP_GAP = 1.5              # between units on different plates, for capm.11
+MIM_PITCH = MIM_UNIT + MIM_GAP
+SHIELD_GAP = 1.6             # met5.2
+NET = 1                      # GDS property that carries a junction's net
 
 
 def snap(value):
@@ -95,11 +102,15 @@ class Drawing:
 
     def __init__(self, library, name):
         self.cell = library.new_cell(name)
+        self.shields = []
 
-    def rect(self, layer, x0, y0, x1, y1):
+    def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        shape = gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1])
+        if net:
+            shape.set_gds_property(NET, net)
+        self.cell.add(shape)
 
     def box(self, layer, cx, cy, width, height):
         self.rect(layer, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
@@ -123,7 +134,7 @@ class Drawing:
     # CONTACTS AND VIAS
     def via(self, x, y, low, high):
         """Stack of cuts at (x, y) from layer low up to layer high, with their landing pads."""
-        order = [LI, MET1, MET2, MET3, MET4]
+        order = [LI, MET1, MET2, MET3, MET4, MET5]
         for layer in order[order.index(low):order.index(high)]:
             if layer == LI:
                 self.box(LI, x, y, 0.33, 0.33)
@@ -141,6 +152,10 @@ class Drawing:
                 self.box(MET3, x, y, 0.5, 0.5)
                 self.box(VIA3, x, y, 0.2, 0.2)
                 self.box(MET4, x, y, 0.5, 0.5)
+            elif layer == MET4:
+                self.box(MET4, x, y, 1.2, 1.2)
+                self.box(VIA4, x, y, 0.8, 0.8)
+                self.box(MET5, x, y, 1.6, 1.6)
 
     def licons(self, cx, y0, y1):
         """A column of diffusion contacts between y0 and y1, with li over them; returns its span."""
@@ -154,26 +169,31 @@ class Drawing:
         return low, high
 
     # TRANSISTORS
-    def strip(self, x, y, width, items, kind):
+    def strip(self, x, y, width, items, kind, nets=()):
         """Gates in series on one diffusion strip.
 
         items alternate diffusions and gates: a diffusion is "c" (contacted) or "u" (short, no
         contact), a gate is (length, pad) or (length, pad, shift) with pad "top", "bottom" or None.
+        nets names each diffusion in order; a channel is counted with the diffusion after it.
         Returns the contact x of each diffusion (None if uncontacted) and, for each gate, its pad's
         centre x and y.
         """
         cursor = x
-        diffusions, gates = [], []
+        diffusions, gates, pieces = [], [], []
         for item in items:
             if isinstance(item, str):
                 length = SD if item == "c" else GAP
                 diffusions.append((cursor + length / 2) if item == "c" else None)
+                pieces.append((cursor, cursor + length, len(diffusions) - 1))
                 cursor += length
             else:
                 length, pad, shift = (item + (0.0,))[:3]
                 gates.append((cursor, cursor + length, pad, shift))
+                pieces.append((cursor, cursor + length, len(diffusions)))
                 cursor += length
-        self.rect(DIFF, x, y, cursor, y + width)
+        nets = list(nets)
+        for x0, x1, index in pieces:
+            self.rect(DIFF, x0, y, x1, y + width, net=nets[min(index, len(nets) - 1)] if nets else None)
         implant = NSDM if kind == "n" else PSDM
         self.rect(implant, x - IMPLANT, y - IMPLANT, cursor + IMPLANT, y + width + IMPLANT)
         if kind == "plvt":
@@ -214,9 +234,9 @@ class Drawing:
         self.box(LI, contact_x, pad_y, 0.33, 0.33)
         return pad_y
 
-    def tap(self, x0, y0, x1, y1, kind):
+    def tap(self, x0, y0, x1, y1, kind, net=None):
         """Well tap (kind "n", inside an n-well) or substrate tap ("p"), contacted along its length."""
-        self.rect(TAP, x0, y0, x1, y1)
+        self.rect(TAP, x0, y0, x1, y1, net=net)
         implant = NSDM if kind == "n" else PSDM
         self.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
         if x1 - x0 >= y1 - y0:
@@ -230,8 +250,15 @@ class Drawing:
             cx = (x0 + x1) / 2
             self.licons(cx, y0 + 0.03, y1 - 0.03)
 
-    def well(self, x0, y0, x1, y1):
-        self.rect(NWELL, x0 - WELL_ENCLOSURE, y0 - WELL_ENCLOSURE, x1 + WELL_ENCLOSURE, y1 + WELL_ENCLOSURE)
+    def well(self, x0, y0, x1, y1, net=None):
+        self.rect(NWELL, x0 - WELL_ENCLOSURE, y0 - WELL_ENCLOSURE, x1 + WELL_ENCLOSURE, y1 + WELL_ENCLOSURE,
+                  net=net)
+        return y0 - WELL_ENCLOSURE, y1 + WELL_ENCLOSURE
+
+    def shield(self, net, y0, y1):
+        """A met5 band across the whole cell."""
+        self.rect(MET5, 0, y0, CELL_WIDTH, y1)
+        self.shields.append((net, snap(y0), snap(y1)))
 
     # MIM CAPACITOR
     def mim(self, x, y, side_x, side_y, bottom=True, plate=CAPM_BOTTOM):
@@ -278,15 +305,45 @@ def strip_width(items):
 
 
 # RECEPTOR CELL
-GRID_ORIGIN = 1.25           # lower left corner of the MIM grid in the receptor cell
-RECEPTOR_HEIGHT = 35.0       # pitch, set by the MIM grid
-CF_SPOT, HUB_SPOT, CT_SPOT = (0, 1), (0, 2), (0, 3)
-# Ca spots in link order: each unit hangs on the one before it, so the last is a leaf
-CA_SPOTS = [(1, 2), (1, 3), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2), (2, 3), (3, 0), (3, 1), (3, 2)]
+RECEPTOR_HEIGHT = 35.0       # pitch
+# Cf is one column of units at the left with Ct above it, each on its own plate; Ca is a block of
+# eight columns and ten rows on the VSS plate, less the spot of the VDD shield tie.
+GRID_Y = 1.2
+CF_X = 2.25
+CA_X = CF_X + MIM_UNIT + GROUP_GAP
+CA_COLUMNS, CA_ROWS = 8, 10
+VDD_TIE_SPOT = (7, 4)
+CA_ROOT = (0, 8)             # the Ca unit that the VFB bus reaches
+VSS_TIE_X = CA_X + 3 * MIM_PITCH + MIM_UNIT / 2
 
 
-def spot(column, row):
-    return GRID_ORIGIN + column * MIM_PITCH, GRID_ORIGIN + row * MIM_PITCH
+def ca_spots():
+    """Ca spots in link order, breadth first from the root; each unit links to the one it was reached from."""
+    free = {(column, row) for column in range(CA_COLUMNS) for row in range(CA_ROWS)} - {VDD_TIE_SPOT}
+    order, parent = [CA_ROOT], {CA_ROOT: None}
+    for here in order:
+        column, row = here
+        for step in ((0, -1), (0, 1), (-1, 0), (1, 0)):
+            there = (column + step[0], row + step[1])
+            if there in free and there not in parent:
+                parent[there] = here
+                order.append(there)
+    return [(spot, parent[spot]) for spot in order]
+
+
+def ca_position(column, row):
+    return CA_X + column * MIM_PITCH, GRID_Y + row * MIM_PITCH
+
+
+def link(d, a, b):
+    """Met4 link between two neighbouring unit top plates at lower left corners a and b."""
+    (ax, ay), (bx, by) = sorted((a, b))
+    middle = MIM_UNIT / 2
+    if ay == by:
+        d.rect(MET4, ax + MIM_UNIT, ay + middle - 0.5, bx, ay + middle + 0.5)
+    else:
+        (ax, ay), (bx, by) = sorted((a, b), key=lambda corner: corner[1])
+        d.rect(MET4, ax + middle - 0.5, ay + MIM_UNIT, ax + middle + 0.5, by)
 
 
 def receptor(library):
@@ -303,10 +360,13 @@ def receptor(library):
     top_n = 3.6
     vo_bus, pd_bus, vs_y = 1.25, top_n + 0.335, 4.6
     cm_w = MCM[0] / 2                                            # Cm as two fingers
-    cm, cm_gates, end = d.strip(1.5, top_n - cm_w, cm_w, ["c", (MCM[1], "top"), "c", (MCM[1], "top"), "c"], "n")
-    mfb, mfb_gates, end = d.strip(end + 0.8, top_n - MFB[0], MFB[0], ["c", (MFB[1], "bottom"), "c"], "n")
-    mn, mn_gates, end = d.strip(end + 0.8, top_n - MN[0], MN[0], ["c", (MN[1], "top"), "c"], "n")
-    mas, mas_gates, end = d.strip(end + 0.8, top_n - MAS[0], MAS[0], ["c", (MAS[1], "bottom"), "c"], "n")
+    cm, cm_gates, end = d.strip(1.5, top_n - cm_w, cm_w, ["c", (MCM[1], "top"), "c", (MCM[1], "top"), "c"], "n",
+                                ["VO"])
+    mfb, mfb_gates, end = d.strip(end + 0.8, top_n - MFB[0], MFB[0], ["c", (MFB[1], "bottom"), "c"], "n",
+                                  ["PD", "VS"])
+    mn, mn_gates, end = d.strip(end + 0.8, top_n - MN[0], MN[0], ["c", (MN[1], "top"), "c"], "n", ["VO", "VSS"])
+    mas, mas_gates, end = d.strip(end + 0.8, top_n - MAS[0], MAS[0], ["c", (MAS[1], "bottom"), "c"], "n",
+                                  ["GAD", "VSS"])
 
     # VO bus, also the VO pin
     for cx in cm:
@@ -354,10 +414,10 @@ def receptor(library):
     bottom_items = ["c", (MW[1], "bottom"), "c", (MAD[1], None), "u", (MAD[1], None), "c"]
     middle_items = ["c", (MAD[1], None), "u", (MAD[1], None), "c"]
     top_items = ["c", (MAD[1], None), "u", (MAD[1], None), "c", (MAR[1], "top"), "c"]
-    sb, gb, _ = d.strip(mad_x, ys[0], width, bottom_items, "p")
+    sb, gb, _ = d.strip(mad_x, ys[0], width, bottom_items, "p", ["VO", "VFB", "M5", "M4"])
     column_x = mad_x + SD + MW[1]
-    sm, _, _ = d.strip(column_x, ys[1], width, middle_items, "p")
-    st, gt, mad_end = d.strip(column_x, ys[2], width, top_items, "p")
+    sm, _, _ = d.strip(column_x, ys[1], width, middle_items, "p", ["M2", "MID", "M4"])
+    st, gt, mad_end = d.strip(column_x, ys[2], width, top_items, "p", ["M2", "M1", "VO", "GAD"])
     columns = [(column_x + SD, column_x + SD + MAD[1]),
                (column_x + SD + MAD[1] + GAP, column_x + SD + 2 * MAD[1] + GAP)]
     for x0, x1 in columns:
@@ -391,7 +451,7 @@ def receptor(library):
     tap_left, tap_right = mad_x - 0.75, mad_end + 0.5
     vo_low, vo_high = 5.3, ys[2] + width + 0.55
     for tap_x in (tap_left, tap_right):
-        d.tap(tap_x - 0.205, ys[0], tap_x + 0.205, ys[2] + width, "n")
+        d.tap(tap_x - 0.205, ys[0], tap_x + 0.205, ys[2] + width, "n", "VO")
     d.hwire(LI, tap_left, sb[0], ys[0] + half, 0.17)
     d.vwire(LI, tap_left, vo_low, ys[0] + 0.3, 0.17)
     d.via(tap_left, vo_low, LI, MET1)
@@ -403,7 +463,7 @@ def receptor(library):
     d.via(tap_right, vo_high, LI, MET1)
     d.hwire(MET1, vo_x, tap_right, vo_high, 0.2)
     d.via(vo_x, vo_high, MET1, MET2)
-    d.well(tap_left - 0.205, ys[0], tap_right + 0.205, ys[2] + width)
+    vo_well = d.well(tap_left - 0.205, ys[0], tap_right + 0.205, ys[2] + width, "VO")
 
     # VDD WELL
     # Bottom to top: Mp strip, XQ bus, Mp strip and the cascode, XP bus, Ml and the Mb unit, tap.
@@ -420,7 +480,7 @@ def receptor(library):
         items += [(MP[1], "top"), "c"]
     xq_cells, xp_low_cells, xp_high_cells = [], [], []
     for row_y, xp_y, xp_cells in ((lower_y, xp_low, xp_low_cells), (upper_y, xp_high, xp_high_cells)):
-        mp, mp_gates, mp_end = d.strip(pm_x, row_y, MP[0], items, "plvt")
+        mp, mp_gates, mp_end = d.strip(pm_x, row_y, MP[0], items, "plvt", ["XP", "XQ"] * (MP_UNITS // 2))
         for index, cx in enumerate(mp):
             if index % 2 == 0:
                 d.vwire(LI, cx, row_y + (0.1 if xp_y < row_y else MP[0] - 0.1), xp_y, 0.17)
@@ -437,7 +497,7 @@ def receptor(library):
         d.via(RAILS["VB"][0], vb_y, MET1, MET2)
 
     # cascode left of the upper strip: VO to the spine, XQ down to its bus
-    mpc, mpc_gates, _ = d.strip(1.8, upper_y, MPC[0], ["c", (MPC[1], "top"), "c"], "p")
+    mpc, mpc_gates, _ = d.strip(1.8, upper_y, MPC[0], ["c", (MPC[1], "top"), "c"], "p", ["VO", "XQ"])
     for cx in mpc:
         d.vwire(LI, cx, upper_y + 0.1, xq_bus, 0.17)
         d.via(cx, xq_bus, LI, MET1)
@@ -450,7 +510,7 @@ def receptor(library):
     items = ["c"]
     for _ in range(ML_UNITS):
         items += [(ML[1], "top"), "c"]
-    ml, ml_gates, ml_end = d.strip(pm_x, ml_y, ML[0], items, "p")
+    ml, ml_gates, ml_end = d.strip(pm_x, ml_y, ML[0], items, "p", ["XP", "VDD"] * ML_UNITS)
     vc_bus = ml_gates[0][1]
     ntap_y = vc_bus + 0.5
     for index, cx in enumerate(ml):
@@ -475,7 +535,7 @@ def receptor(library):
     d.via(RAILS["VC"][0], vc_bus, MET1, MET2)
 
     # Mb unit beside Ml: VS drain on its left, next to the VS rail, tied to the gate pad below
-    mb, mb_gates, mb_end = d.strip(ml_end + 0.8, ml_y, MP[0], ["c", (MP[1], "bottom"), "c"], "plvt")
+    mb, mb_gates, mb_end = d.strip(ml_end + 0.8, ml_y, MP[0], ["c", (MP[1], "bottom"), "c"], "plvt", ["VS", "VDD"])
     d.vwire(LI, mb[1], ml_y + MP[0] - 0.1, ntap_y, 0.17)
     mb_pad = mb_gates[0][1]
     d.vwire(LI, mb[0], ml_y + 0.1, mb_pad, 0.17)
@@ -484,63 +544,76 @@ def receptor(library):
 
     # well tap on VDD
     tap_right = WELL_RIGHT
-    d.tap(1.8, ntap_y - 0.205, tap_right, ntap_y + 0.205, "n")
+    d.tap(1.8, ntap_y - 0.205, tap_right, ntap_y + 0.205, "n", "VDD")
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
-    d.well(1.8, lower_y, tap_right, ntap_y + 0.205)
+    vdd_well = d.well(1.8, lower_y, tap_right, ntap_y + 0.205, "VDD")
 
     # MIM GRID
-    # Cf's own plate carries VFB, with a tab into the empty spot above it for the VFB hub. Every Ca
-    # unit sits on one VSS plate, and its top plate has exactly one met4 link, so a lost link shows in LVS.
-    cf_x, cf_y = spot(*CF_SPOT)
-    d.mim(cf_x, cf_y, MIM_SIDE, MIM_SIDE, plate=GRID_PLATE)
-    hub_x, hub_y = vfb_x, cf_y + MIM_SIDE + 2.25
-    d.rect(MET3, cf_x - GRID_PLATE, cf_y + MIM_SIDE, hub_x + 0.6, hub_y + 0.4)
-    d.via(hub_x, hub_y, MET2, MET3)
-    d.via(hub_x, hub_y, MET3, MET4)
+    # Cf's plate carries VFB, with a tab at its top left where the VFB spine rises to the met4 bus.
+    # VO reaches Cf's top plates through an island of met3 left of the column. Every Ca top plate has
+    # exactly one met4 link, so a lost link shows in LVS.
+    plate = GRID_PLATE
+    cf_rows = [GRID_Y + row * MIM_PITCH for row in range(CF_UNITS)]
+    cf_top = cf_rows[-1] + MIM_UNIT
+    for index, uy in enumerate(cf_rows):
+        d.mim(CF_X, uy, MIM_UNIT, MIM_UNIT, bottom=False)
+        if index:
+            link(d, (CF_X, cf_rows[index - 1]), (CF_X, uy))
+    d.rect(MET3, CF_X - plate, GRID_Y - plate, CF_X + MIM_UNIT + plate, cf_top + plate)
+
+    island_y = GRID_Y + MIM_UNIT / 2
+    d.via(vo_x, island_y, MET2, MET4)
+    d.hwire(MET4, vo_x, CF_X + 0.25, island_y, 0.5)
+    d.vwire(MET2, vo_x, vo_bus, max(xq_bus, island_y), 0.2)
+
+    hub_x, hub_y = vfb_x, cf_top - 0.35
+    d.rect(MET3, hub_x - 0.3, hub_y - 0.3, CF_X, cf_top + plate)
+    d.via(hub_x, hub_y, MET2, MET4)
     d.vwire(MET2, vfb_x, mfb_gates[0][1], hub_y, 0.2)
 
-    # Cf's top plate down to the VO spine through an island of met3 in the hub spot
-    island_x, island_y = cf_x + 3.25, cf_y + MIM_SIDE + 6.25
-    d.vwire(MET4, island_x, cf_y + MIM_SIDE - 0.25, island_y, 0.5)
-    d.via(island_x, island_y, MET3, MET4)
-    d.via(island_x, island_y, MET2, MET3)
-    d.hwire(MET2, vo_x, island_x, island_y, 0.2)
-    d.vwire(MET2, vo_x, vo_bus, island_y, 0.2)
-
-    # Ct in the top spot, its bottom plate out to the CTB pin
-    ct_x, ct_y = spot(*CT_SPOT)
-    ct_x, ct_y = ct_x + (MIM_SIDE - CT_SIDE) / 2, ct_y + (MIM_SIDE - CT_SIDE) / 2
-    d.mim(ct_x, ct_y, CT_SIDE, CT_SIDE, plate=GRID_PLATE)
-    ctb_y = ct_y + CT_SIDE / 2
-    d.rect(MET3, PIN_EDGE, ctb_y - 0.4, ct_x, ctb_y + 0.4)
-
-    # VFB bus on met4: hub, Ct, first Ca unit
-    bus_y = spot(*HUB_SPOT)[1] + MIM_SIDE - 0.75
+    # VFB bus above Cf, to Ct and to the root of the Ca tree
+    bus_y = cf_top + 0.55
+    root_x, root_y = ca_position(*CA_ROOT)
+    ct_y = cf_top + GROUP_GAP
     d.vwire(MET4, hub_x, hub_y, bus_y, 0.5)
-    d.hwire(MET4, hub_x, spot(*CA_SPOTS[0])[0] + 0.25, bus_y, 0.5)
-    d.vwire(MET4, ct_x + CT_SIDE / 2, bus_y, ct_y + 0.25, 0.5)
+    d.rect(MET4, hub_x - 0.25, bus_y - 0.25, root_x + 1.75, ct_y + 0.3)
+
+    # Ct above Cf, its plate out to the CTB pin
+    d.mim(CF_X, ct_y, MIM_UNIT, MIM_UNIT, plate=plate)
+    ctb_y = ct_y + MIM_UNIT / 2
+    d.rect(MET3, PIN_EDGE, ctb_y - 0.4, CF_X, ctb_y + 0.4)
 
     # Ca units and their links
-    placed = []
-    for unit, (column, row) in enumerate(CA_SPOTS):
-        ux, uy = spot(column, row)
-        d.mim(ux, uy, MIM_SIDE, MIM_SIDE, bottom=False)
-        if unit == 0:
-            placed.append((column, row))
-            continue
-        if (column - 1, row) in placed:
-            d.rect(MET4, ux - (MIM_PITCH - MIM_SIDE), uy + 3.0, ux, uy + 4.0)
-        elif (column, row - 1) in placed:
-            d.rect(MET4, ux + 3.0, uy - (MIM_PITCH - MIM_SIDE), ux + 4.0, uy)
-        else:
-            d.rect(MET4, ux + 3.0, uy + MIM_SIDE, ux + 4.0, uy + MIM_PITCH)
-        placed.append((column, row))
-    plate_x0 = GRID_ORIGIN + MIM_PITCH - GRID_PLATE
-    plate_x1 = GRID_ORIGIN + 3 * MIM_PITCH + MIM_SIDE + GRID_PLATE
-    plate_y1 = GRID_ORIGIN + 3 * MIM_PITCH + MIM_SIDE + GRID_PLATE
-    d.rect(MET3, plate_x0, GRID_ORIGIN - GRID_PLATE, plate_x1, plate_y1)
-    for row in range(3):
-        d.via(RAILS["VSS"][0], GRID_ORIGIN + row * MIM_PITCH + MIM_SIDE + (MIM_PITCH - MIM_SIDE) / 2, MET2, MET3)
+    for unit, (here, parent) in enumerate(ca_spots()):
+        ux, uy = ca_position(*here)
+        d.mim(ux, uy, MIM_UNIT, MIM_UNIT, bottom=False)
+        if parent:
+            link(d, (ux, uy), ca_position(*parent))
+    plate_x1 = CA_X + (CA_COLUMNS - 1) * MIM_PITCH + MIM_UNIT + plate
+    plate_y1 = GRID_Y + (CA_ROWS - 1) * MIM_PITCH + MIM_UNIT + plate
+    d.rect(MET3, CA_X - plate, GRID_Y - plate, plate_x1, plate_y1)
+    for row in range(CA_ROWS - 1):
+        d.via(RAILS["VSS"][0], GRID_Y + row * MIM_PITCH + MIM_UNIT + MIM_GAP / 2, MET2, MET3)
+
+    # SHIELD
+    # VSS below the VDD well and above it, VDD over the well; each gap lies over bare substrate.
+    gap_low = (vo_well[1] + vdd_well[0]) / 2
+    gap_high = vdd_well[1] + SHIELD_GAP / 2 + 0.2
+    if vo_well[1] > gap_low - SHIELD_GAP / 2 or vdd_well[0] < gap_low + SHIELD_GAP / 2:
+        raise SystemExit("layout/core.py: the shield gap between the VO and VDD wells would cross a well")
+    d.shield("VSS", 0, gap_low - SHIELD_GAP / 2)
+    d.shield("VDD", gap_low + SHIELD_GAP / 2, gap_high - SHIELD_GAP / 2)
+    d.shield("VSS", gap_high + SHIELD_GAP / 2, RECEPTOR_HEIGHT)
+
+    # VDD tie in the spot left out of Ca, on the VDD rail
+    tie_y = ca_position(*VDD_TIE_SPOT)[1] + MIM_UNIT / 2
+    d.via(RAILS["VDD"][0], tie_y, MET2, MET5)
+
+    # VSS tie on a bridge from the Ca plate to the plate of the cell above
+    d.rect(MET3, VSS_TIE_X - 0.3, plate_y1 - 0.01, VSS_TIE_X + 0.3, RECEPTOR_HEIGHT + GRID_Y - plate)
+    d.box(VIA3, VSS_TIE_X, RECEPTOR_HEIGHT - 0.3, 0.2, 0.2)
+    d.box(MET4, VSS_TIE_X, RECEPTOR_HEIGHT, 1.2, 1.2)
+    d.box(VIA4, VSS_TIE_X, RECEPTOR_HEIGHT, 0.8, 0.8)
 
     rails(d, RECEPTOR_HEIGHT)
     pins = {"VO": (MET1, vo_bus - 0.1, vo_bus + 0.1), "PD": (MET1, pd_bus - 0.1, pd_bus + 0.1),
@@ -558,7 +631,7 @@ def edge_pins(drawing, pins, y, suffix=""):
 def substrate_tap(d, right):
     """The p tap along a cell's bottom edge, joined to the VSS rail."""
     tap_y = 0.555
-    d.tap(1.0, tap_y - 0.205, right, tap_y + 0.205, "p")
+    d.tap(1.0, tap_y - 0.205, right, tap_y + 0.205, "p", "VSS")
     d.via(RAILS["VSS"][0], tap_y, LI, MET2)
     return tap_y
 
@@ -582,12 +655,13 @@ def bias_cell(library):
     # NFET ROW: test inverter's nfet, floor sinks, clamp threshold sink
     top_n = 5.6
     vs_y, vc_y = 6.6, 7.1
-    mti, mti_gates, _ = d.strip(1.8, top_n - MTI[0], MTI[0], ["c", (MTI[1], "bottom", 0.1), "c"], "n")
+    mti, mti_gates, _ = d.strip(1.8, top_n - MTI[0], MTI[0], ["c", (MTI[1], "bottom", 0.1), "c"], "n",
+                                ["VSS", "TEB"])
     floor_w = MFLOOR[0] / 2                                      # each unit as two fingers
     items = ["c"]
     for _ in range(2 * MFLOOR_UNITS):
         items += [(MFLOOR[1], None), "c"]
-    mfl, mfl_gates, mfl_end = d.strip(3.6, top_n - floor_w, floor_w, items, "n")
+    mfl, mfl_gates, mfl_end = d.strip(3.6, top_n - floor_w, floor_w, items, "n", ["VSS", "VS"] * MFLOOR_UNITS)
     vns_y = d.comb(3.6 + SD, mfl_end - SD, top_n, "top", mfl_end + 0.45)
     mi_fingers = 8
     mi_w = MI[0] / mi_fingers
@@ -595,7 +669,7 @@ def bias_cell(library):
     for _ in range(mi_fingers):
         items += [(MI[1], None), "c"]
     mi_x = mfl_end + 1.27
-    mi, mi_gates, mi_end = d.strip(mi_x, top_n - mi_w, mi_w, items, "n")
+    mi, mi_gates, mi_end = d.strip(mi_x, top_n - mi_w, mi_w, items, "n", ["VSS", "VC"] * mi_fingers)
     d.comb(mi_x + SD, mi_end - SD, top_n, "top", mi_end + 0.45)
     d.via(mfl_end + 0.45, vns_y, LI, MET1)
     d.via(mi_end + 0.45, vns_y, LI, MET1)
@@ -624,7 +698,8 @@ def bias_cell(library):
 
     # Ib0 SINK: three unit nfets in series, GF at its right end
     mfs_y = 7.9
-    mfs, mfs_gates, mfs_end = d.strip(1.0, mfs_y, MFS[0], chain([MFS[1]] * MFS_UNITS, pad="top"), "n")
+    mfs, mfs_gates, mfs_end = d.strip(1.0, mfs_y, MFS[0], chain([MFS[1]] * MFS_UNITS, pad="top"), "n",
+                                      ["VSS", "NF2", "NF1", "GF"])
     for gx, gy in mfs_gates:
         d.via(gx, gy, LI, MET1)
     d.hwire(MET1, mfs_gates[0][0], RAILS["VNS"][0], mfs_gates[0][1], 0.2)
@@ -645,8 +720,8 @@ def bias_cell(library):
     high_y = low_y + MF[0] + 0.5
     lower_items = ["c", (MTB[1], "bottom"), "c", (MF[1], None), "c"]
     upper_items = ["c", (MFR[1], "top"), "c", (MF[1], "top"), "c"]
-    fl, fl_gates, fl_end = d.strip(pair_x - MTB[1] - 2 * SD, low_y, MF[0], lower_items, "p")
-    fu, fu_gates, _ = d.strip(pair_x - MFR[1] - 2 * SD, high_y, MF[0], upper_items, "p")
+    fl, fl_gates, fl_end = d.strip(pair_x - MTB[1] - 2 * SD, low_y, MF[0], lower_items, "p", ["VS", "VB", "MIDF"])
+    fu, fu_gates, _ = d.strip(pair_x - MFR[1] - 2 * SD, high_y, MF[0], upper_items, "p", ["GF", "VS", "MIDF"])
     d.rect(POLY, pair_x, low_y, pair_x + MF[1], high_y + MF[0])
     d.rect(PSDM, fu[0] - SD / 2 - IMPLANT, low_y - IMPLANT, fl_end + IMPLANT, high_y + MF[0] + IMPLANT)
     low_mid, high_mid = low_y + MF[0] / 2, high_y + MF[0] / 2
@@ -671,9 +746,9 @@ def bias_cell(library):
     d.via(gf_x, gf_bus, MET1, MET2)
 
     ftap_y = gf_bus + 0.75
-    d.tap(1.0, ftap_y - 0.205, WELL_RIGHT, ftap_y + 0.205, "n")
+    d.tap(1.0, ftap_y - 0.205, WELL_RIGHT, ftap_y + 0.205, "n", FILTER_WELL)
     d.via(RAILS[FILTER_WELL][0], ftap_y, LI, MET2)
-    d.well(1.0, low_y, WELL_RIGHT, ftap_y + 0.205)
+    d.well(1.0, low_y, WELL_RIGHT, ftap_y + 0.205, FILTER_WELL)
     filter_top = ftap_y + 0.205 + WELL_ENCLOSURE
 
     # TEB from the inverter to the bypass gate and up to the inverter's pfet
@@ -696,7 +771,7 @@ def bias_cell(library):
             items[1] = (MC[1], "bottom")
             items[3] = (MC[1], "bottom")
             items[5] = (MC[1], "bottom")
-        found, gates, _ = d.strip(1.0, cy0 + row * pitch, MC[0], items, "p")
+        found, gates, _ = d.strip(1.0, cy0 + row * pitch, MC[0], items, "p", CLAMP_NETS[row])
         contacts.append(found)
         if row == 0:
             pads = gates
@@ -726,7 +801,7 @@ def bias_cell(library):
 
     mtp_x = 27.0
     mtp_y = last_top - MC[0] / 2 - MTP[0]
-    mtp, mtp_gates, mtp_end = d.strip(mtp_x, mtp_y, MTP[0], ["c", (MTP[1], "bottom"), "c"], "p")
+    mtp, mtp_gates, mtp_end = d.strip(mtp_x, mtp_y, MTP[0], ["c", (MTP[1], "bottom"), "c"], "p", ["VDD", "TEB"])
     d.vwire(LI, mtp[0], mtp_y + 0.2, ntap_y, 0.17)
     to_rail(d, "TE", mtp_gates[0][0], mtp_gates[0][1])
     teb_x2 = mtp[1]
@@ -738,9 +813,9 @@ def bias_cell(library):
     d.via(teb_x2, teb_turn, MET1, MET2)
     d.vwire(MET2, teb_x2, teb_turn, mtp_y + MTP[0] + 0.4, 0.2)
 
-    d.tap(1.0, ntap_y - 0.205, WELL_RIGHT, ntap_y + 0.205, "n")
+    d.tap(1.0, ntap_y - 0.205, WELL_RIGHT, ntap_y + 0.205, "n", "VDD")
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
-    d.well(1.0, cy0, WELL_RIGHT, ntap_y + 0.205)
+    well_top = d.well(1.0, cy0, WELL_RIGHT, ntap_y + 0.205, "VDD")[1]
 
     # HOLD CAPACITOR Cb: VB below on met3, VDD above on met4
     cb_x, cb_y = 1.0, 1.2
@@ -752,8 +827,14 @@ def bias_cell(library):
     d.hwire(MET4, cb_x + CB_SIDE - 0.25, RAILS["VDD"][0], top_y, 0.5)
     d.via(RAILS["VDD"][0], top_y, MET2, MET4)
 
-    height = max(cb_y + CB_SIDE + 1.04, ntap_y + 0.205 + WELL_ENCLOSURE + 0.7)
+    d.box(MET4, RAILS["VDD"][0], top_y, 1.2, 1.2)
+    d.box(VIA4, RAILS["VDD"][0], top_y, 0.8, 0.8)
+
+    # SHIELD
+    # All VDD; the gap to the dummy row's VSS lies in this cell's top margin, over bare substrate.
+    height = max(cb_y + CB_SIDE + 1.04, well_top + SHIELD_GAP + 0.1)
     height = math.ceil(height / 0.2) * 0.2
+    d.shield("VDD", 0, height - SHIELD_GAP)
     rails(d, height)
     return cell, height
 
@@ -771,7 +852,7 @@ def dummy_cell(library):
     items = ["c"]
     for _ in range(3):
         items += [(MAS[1], None), "c"]
-    nd, _, n_end = d.strip(1.5, ny, MAS[0], items, "n")
+    nd, _, n_end = d.strip(1.5, ny, MAS[0], items, "n", ["VSS"])
     comb_y = d.comb(1.5 + SD, n_end - SD, ny, "bottom", n_end + 0.45)
     for cx in nd:
         d.vwire(LI, cx, ny + 0.2, tap_y, 0.17)
@@ -782,32 +863,42 @@ def dummy_cell(library):
     items = ["c"]
     for _ in range(MP_UNITS // 2):
         items += [(MP[1], None), "c"]
-    pd, _, p_end = d.strip(1.8, py, MP[0], items, "plvt")
+    pd, _, p_end = d.strip(1.8, py, MP[0], items, "plvt", ["VDD"])
     ntap_y = py + MP[0] + 0.9
     comb_y = d.comb(1.8 + SD, p_end - SD, py + MP[0], "top", p_end + 0.45)
     for cx in pd:
         d.vwire(LI, cx, py + 0.2, ntap_y, 0.17)
     d.vwire(LI, p_end + 0.45, comb_y, ntap_y, 0.17)
-    d.tap(1.8, ntap_y - 0.205, WELL_RIGHT, ntap_y + 0.205, "n")
+    d.tap(1.8, ntap_y - 0.205, WELL_RIGHT, ntap_y + 0.205, "n", "VDD")
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
-    d.well(1.8, py, WELL_RIGHT, ntap_y + 0.205)
+    d.well(1.8, py, WELL_RIGHT, ntap_y + 0.205, "VDD")
 
-    # MIM units of the grid's shape, both plates on VSS
-    my = 1.2
-    units = int((RAILS["VSS"][0] - 2.5) / (MIM_SIDE + 0.84))
-    for unit in range(units):
-        ux = 1.0 + unit * (MIM_SIDE + 0.84)
-        d.mim(ux, my, MIM_SIDE, MIM_SIDE, bottom=False)
-        if unit:
-            d.rect(MET4, ux - 0.84, my, ux, my + MIM_SIDE)
-    last = 1.0 + units * (MIM_SIDE + 0.84) - 0.84
-    d.rect(MET3, 1.0 - CAPM_BOTTOM, my - CAPM_BOTTOM, RAILS["VSS"][0] + 0.4, my + MIM_SIDE + CAPM_BOTTOM)
-    d.rect(MET4, last, my + MIM_SIDE / 2 - 0.25, last + 1.5, my + MIM_SIDE / 2 + 0.25)
-    d.via(last + 1.2, my + MIM_SIDE / 2, MET3, MET4)
-    d.via(RAILS["VSS"][0], my + MIM_SIDE / 2, MET2, MET3)
+    # MIM units of the grid's shape in its columns, both plates on VSS
+    my = GRID_Y
+    columns = [CF_X] + [ca_position(column, 0)[0] for column in range(CA_COLUMNS)]
+    rows = [my, my + MIM_PITCH]
+    for row, uy in enumerate(rows):
+        for index, ux in enumerate(columns):
+            d.mim(ux, uy, MIM_UNIT, MIM_UNIT, bottom=False)
+            if index:
+                link(d, (columns[index - 1], uy), (ux, uy))
+            elif row:
+                link(d, (ux, rows[row - 1]), (ux, uy))
+    plate_x1 = columns[-1] + MIM_UNIT + GRID_PLATE
+    mim_top = rows[-1] + MIM_UNIT
+    d.rect(MET3, CF_X - GRID_PLATE, my - GRID_PLATE, plate_x1, mim_top + GRID_PLATE)
+    d.via(RAILS["VSS"][0], my + MIM_UNIT + MIM_GAP / 2, MET2, MET3)
 
-    height = max(ntap_y + 0.205 + WELL_ENCLOSURE, my + MIM_SIDE) + 0.7
+    # top plates down to the plate, and the shield's tie, beside the last unit
+    tie_y = my + MIM_UNIT / 2
+    d.rect(MET4, plate_x1 - 0.65, tie_y - 0.6, plate_x1 + 1.3, tie_y + 0.6)
+    d.rect(MET3, plate_x1 - 0.1, tie_y - 0.3, plate_x1 + 1.15, tie_y + 0.3)
+    d.box(VIA3, plate_x1 + 0.9, tie_y, 0.2, 0.2)
+    d.box(VIA4, plate_x1 + 0.6, tie_y, 0.8, 0.8)
+
+    height = max(ntap_y + 0.205 + WELL_ENCLOSURE, mim_top + GRID_PLATE) + 0.7
     height = math.ceil(height / 0.2) * 0.2
+    d.shield("VSS", 0, height)
     rails(d, height)
     return cell, height
 
@@ -905,7 +996,7 @@ def check_parameters():
         problems.append("Mad is drawn as six series devices, two to a strip")
     if MP_UNITS % 2:
         problems.append("Mp is drawn as two equal strips")
-    if len(CA_SPOTS) != CA_UNITS:
+    if len(ca_spots()) != CA_UNITS:
         problems.append("every Ca unit needs its spot in the grid")
     if not MAD[0] == MAR[0] == MW[0]:
         problems.append("Mad, its replica and Mw are drawn at one width")

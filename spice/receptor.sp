@@ -59,21 +59,97 @@ xmas GAD VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.4
 xmw1 VFB VFB VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.122 pd=0.42 ps=1.42
 
 * CAPACITIVE DIVIDER
-* One 7 um square MIM unit for Cf (about 100 fF, against the junction on VFB at ff_hot) and eleven
-* for Ca, so 1/beta is near 12. Ct is one 2.5 um square, a 55 mV output step from 0.4 V on TSTEP.
-* The thirteen units fit a 4 x 4 grid at 8.5 um pitch. Top plate first.
-xcf VO VFB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca1 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca2 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca3 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca4 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca5 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca6 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca7 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca8 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca9 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca10 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xca11 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Ct, Cf and Ca are all drawn from one 2.5 um square MIM unit, so Ct/Cf is 1/8 and 1/beta is
+* (8 + 79 + 1)/8 = 11.0 before parasitics at every dw. Cf's 50 um2 is about 100 fF, against the
+* junction on VFB at ff_hot. 79 Ca units are what fit the 35 um cell with the shield's VDD tie.
+* Ct gives a 50 mV output step from 0.4 V on TSTEP. Top plate first.
+xcf1 VO VFB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcf2 VO VFB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcf3 VO VFB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcf4 VO VFB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcf5 VO VFB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcf6 VO VFB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcf7 VO VFB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcf8 VO VFB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca1 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca2 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca3 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca4 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca5 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca6 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca7 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca8 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca9 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca10 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca11 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca12 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca13 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca14 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca15 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca16 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca17 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca18 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca19 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca20 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca21 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca22 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca23 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca24 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca25 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca26 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca27 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca28 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca29 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca30 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca31 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca32 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca33 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca34 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca35 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca36 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca37 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca38 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca39 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca40 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca41 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca42 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca43 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca44 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca45 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca46 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca47 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca48 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca49 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca50 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca51 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca52 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca53 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca54 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca55 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca56 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca57 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca58 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca59 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca60 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca61 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca62 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca63 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca64 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca65 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca66 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca67 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca68 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca69 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca70 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca71 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca72 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca73 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca74 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca75 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca76 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca77 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca78 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca79 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xct VFB CTB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 .ends receptor

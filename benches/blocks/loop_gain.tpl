@@ -15,7 +15,7 @@ vl LIGHT 0 0.1
 .include core_rig.sp
 
 * beta is Cf over the whole MIM capacitance on VFB
-.csparam beta={pow(7+sw_cap_mim_dw*1e6, 2)/(12*pow(7+sw_cap_mim_dw*1e6, 2)+pow(2.5+sw_cap_mim_dw*1e6, 2))}
+.csparam beta={8/88}
 .control
 set num_threads=1
 * Ct of receptor 0 is stepped by 0.4 V at 0.3 s, after the core has settled
