@@ -13,6 +13,8 @@ MN = (0.5, 16.0)
 MCM = (4.0, 0.5)             # Cm, an nfet with drain and source on VO
 MP = (2.0, 4.0)              # lvt unit, shared with Mb
 MP_UNITS = 10                # two strips of five
+MIRROR_GATES = 7             # each mirror strip: end dummy, five gates, end dummy
+MB_POSITION = 3              # Mb's gate in its strip, counted from 0
 MPC = (2.0, 0.5)             # cascode
 ML = (2.0, 8.0)
 ML_UNITS = 3
@@ -466,23 +468,32 @@ def receptor(library):
     vo_well = d.well(tap_left - 0.205, ys[0], tap_right + 0.205, ys[2] + width, "VO")
 
     # VDD WELL
-    # Bottom to top: Mp strip, XQ bus, Mp strip and the cascode, XP bus, Ml and the Mb unit, tap.
-    # The Mp strips alternate XP and XQ contacts; XP runs below the lower strip and above the upper.
-    pm_x = 3.6
+    # Bottom to top: Mp strip, XQ bus, Mp strip, XP bus, the cascode and Ml, tap, Mb strip. The three
+    # mirror strips have seven L=4 gates at one spacing: an end dummy, five units, an end dummy. The
+    # Mp strips alternate XP and XQ contacts; XP runs below the lower strip and above the upper. An
+    # end dummy has both diffusions on the net of the unit beside it and its gate on a small well tap
+    # at the strip's end, so LVS drops it as a shorted device.
+    pm_x = 1.8
     lower_y = 10.6
     xp_low = lower_y - 0.4
     xq_bus = lower_y + MP[0] + 1.0
     upper_y = xq_bus + 0.4
     xp_high = upper_y + MP[0] + 1.0
     ml_y = xp_high + 0.4
-    items = ["c"]
-    for _ in range(MP_UNITS // 2):
-        items += [(MP[1], "top"), "c"]
+    mp_nets = ["XP"] + ["XP", "XQ"] * (MP_UNITS // 4 + 1) + ["XQ"]
+    left_tap, right_tap = pm_x - 0.595, pm_x + strip_width(["c"] + [(MP[1], None), "c"] * MIRROR_GATES) + 0.685
+    d.tap(left_tap - 0.205, lower_y, left_tap + 0.205, upper_y + MP[0], "n", "VDD")
+    d.tap(right_tap - 0.205, lower_y, right_tap + 0.205, upper_y + MP[0] + 0.5, "n", "VDD")
     xq_cells, xp_low_cells, xp_high_cells = [], [], []
-    for row_y, xp_y, xp_cells in ((lower_y, xp_low, xp_low_cells), (upper_y, xp_high, xp_high_cells)):
-        mp, mp_gates, mp_end = d.strip(pm_x, row_y, MP[0], items, "plvt", ["XP", "XQ"] * (MP_UNITS // 2))
-        for index, cx in enumerate(mp):
-            if index % 2 == 0:
+    for row_y, xp_y, xp_cells, ends in ((lower_y, xp_low, xp_low_cells, ("top", "bottom")),
+                                        (upper_y, xp_high, xp_high_cells, ("bottom", "top"))):
+        items = ["c", (MP[1], ends[0]), "c"]
+        for _ in range(MIRROR_GATES - 2):
+            items += [(MP[1], "top"), "c"]
+        items += [(MP[1], ends[1]), "c"]
+        mp, mp_gates, mp_end = d.strip(pm_x, row_y, MP[0], items, "plvt", mp_nets)
+        for cx, net in zip(mp, mp_nets):
+            if net == "XP":
                 d.vwire(LI, cx, row_y + (0.1 if xp_y < row_y else MP[0] - 0.1), xp_y, 0.17)
                 d.via(cx, xp_y, LI, MET1)
                 xp_cells.append(cx)
@@ -490,27 +501,37 @@ def receptor(library):
                 d.vwire(LI, cx, row_y + (MP[0] - 0.1 if xq_bus > row_y else 0.1), xq_bus, 0.17)
                 d.via(cx, xq_bus, LI, MET1)
                 xq_cells.append(cx)
-        vb_y = mp_gates[0][1]
-        for gx, gy in mp_gates:
+        vb_y = mp_gates[1][1]
+        for gx, gy in mp_gates[1:-1]:
             d.via(gx, gy, LI, MET1)
-        d.hwire(MET1, mp_gates[0][0], RAILS["VB"][0], vb_y, 0.2)
+        d.hwire(MET1, mp_gates[1][0], RAILS["VB"][0], vb_y, 0.2)
         d.via(RAILS["VB"][0], vb_y, MET1, MET2)
+        for (gx, gy), tap_x in ((mp_gates[0], left_tap), (mp_gates[-1], right_tap)):
+            if gy < lower_y:
+                # below the well's tap, so the pad comes up on met1
+                d.via(gx, gy, LI, MET1)
+                d.hwire(MET1, gx, tap_x, gy, 0.2)
+                d.vwire(MET1, tap_x, gy, lower_y + 0.4, 0.2)
+                d.via(tap_x, lower_y + 0.4, LI, MET1)
+            else:
+                d.hwire(LI, tap_x, gx, gy, 0.17)
 
-    # cascode left of the upper strip: VO to the spine, XQ down to its bus
-    mpc, mpc_gates, _ = d.strip(1.8, upper_y, MPC[0], ["c", (MPC[1], "top"), "c"], "p", ["VO", "XQ"])
-    for cx in mpc:
-        d.vwire(LI, cx, upper_y + 0.1, xq_bus, 0.17)
-        d.via(cx, xq_bus, LI, MET1)
-    d.hwire(MET1, vo_x, mpc[0], xq_bus, 0.2)
-    d.via(vo_x, xq_bus, MET1, MET2)
+    # Ml row with the cascode at its left: VO over to the spine, XQ down to its bus on met2
+    mpc, mpc_gates, _ = d.strip(pm_x, ml_y, MPC[0], ["c", (MPC[1], "top"), "c"], "p", ["VO", "XQ"])
+    cascode_vo = ml_y + 0.5
+    d.via(mpc[0], cascode_vo, LI, MET1)
+    d.hwire(MET1, vo_x, mpc[0], cascode_vo, 0.2)
+    d.via(vo_x, cascode_vo, MET1, MET2)
+    d.via(mpc[1], ml_y + 1.5, LI, MET2)
+    d.vwire(MET2, mpc[1], xq_bus, ml_y + 1.5, 0.2)
+    d.via(mpc[1], xq_bus, MET1, MET2)
     xq_cells.append(mpc[1])
     d.hwire(MET1, min(xq_cells), max(xq_cells), xq_bus, 0.2)
 
-    # Ml row: XP contacts down, VDD contacts up to the well tap, VC pads on top
     items = ["c"]
     for _ in range(ML_UNITS):
         items += [(ML[1], "top"), "c"]
-    ml, ml_gates, ml_end = d.strip(pm_x, ml_y, ML[0], items, "p", ["XP", "VDD"] * ML_UNITS)
+    ml, ml_gates, ml_end = d.strip(3.6, ml_y, ML[0], items, "p", ["XP", "VDD"] * ML_UNITS)
     vc_bus = ml_gates[0][1]
     ntap_y = vc_bus + 0.5
     for index, cx in enumerate(ml):
@@ -525,28 +546,40 @@ def receptor(library):
     d.via(xp_low_cells[0], xp_low, MET1, MET2)
     d.via(xp_low_cells[0], xp_high, MET1, MET2)
     d.vwire(MET2, xp_low_cells[0], xp_low, xp_high, 0.2)
-    for gx, gy in ml_gates:
+    for gx, gy in mpc_gates + ml_gates:
         d.via(gx, gy, LI, MET1)
-    pad_x, pad_y = mpc_gates[0]
-    d.via(pad_x, pad_y, LI, MET2)
-    d.vwire(MET2, pad_x, pad_y, vc_bus, 0.2)
-    d.via(pad_x, vc_bus, MET1, MET2)
-    d.hwire(MET1, pad_x, RAILS["VC"][0], vc_bus, 0.2)
+    d.hwire(MET1, mpc_gates[0][0], RAILS["VC"][0], vc_bus, 0.2)
     d.via(RAILS["VC"][0], vc_bus, MET1, MET2)
-
-    # Mb unit beside Ml: VS drain on its left, next to the VS rail, tied to the gate pad below
-    mb, mb_gates, mb_end = d.strip(ml_end + 0.8, ml_y, MP[0], ["c", (MP[1], "bottom"), "c"], "plvt", ["VS", "VDD"])
-    d.vwire(LI, mb[1], ml_y + MP[0] - 0.1, ntap_y, 0.17)
-    mb_pad = mb_gates[0][1]
-    d.vwire(LI, mb[0], ml_y + 0.1, mb_pad, 0.17)
-    d.hwire(LI, mb[0], mb_gates[0][0], mb_pad, 0.17)
-    to_rail(d, "VS", mb[0], mb_pad)
 
     # well tap on VDD
     tap_right = WELL_RIGHT
     d.tap(1.8, ntap_y - 0.205, tap_right, ntap_y + 0.205, "n", "VDD")
     d.via(RAILS["VDD"][0], ntap_y, LI, MET2)
-    vdd_well = d.well(1.8, lower_y, tap_right, ntap_y + 0.205, "VDD")
+
+    # Mb strip above the tap: the unit in the middle, VDD diffusions on its left and VS on its right.
+    # The dummies' gates go down to the tap; Mb's gate joins its VS drain above.
+    mb_y = ntap_y + 0.205 + 0.9
+    items = ["c"]
+    for index in range(MIRROR_GATES):
+        items += [(MP[1], "top" if index == MB_POSITION else "bottom"), "c"]
+    mb_nets = ["VDD"] * (MB_POSITION + 1) + ["VS"] * (MIRROR_GATES - MB_POSITION)
+    mb, mb_gates, mb_end = d.strip(pm_x, mb_y, MP[0], items, "plvt", mb_nets)
+    vs_bus = mb_y + MP[0] + 0.9
+    for cx, net in zip(mb, mb_nets):
+        if net == "VDD":
+            d.vwire(LI, cx, mb_y + 0.1, ntap_y, 0.17)
+        else:
+            d.vwire(LI, cx, mb_y + MP[0] - 0.1, vs_bus, 0.17)
+            d.via(cx, vs_bus, LI, MET1)
+    for index, (gx, gy) in enumerate(mb_gates):
+        if index != MB_POSITION:
+            d.vwire(LI, gx, gy, ntap_y, 0.17)
+    gx, gy = mb_gates[MB_POSITION]
+    d.hwire(LI, gx, mb[MB_POSITION + 1], gy, 0.17)
+    vs_cells = mb[MB_POSITION + 1:]
+    d.hwire(MET1, vs_cells[0], max(vs_cells[-1], RAILS["VS"][0]), vs_bus, 0.2)
+    d.via(RAILS["VS"][0], vs_bus, MET1, MET2)
+    vdd_well = d.well(left_tap - 0.205, lower_y, tap_right, mb_y + MP[0], "VDD")
 
     # MIM GRID
     # Cf's plate carries VFB, with a tab at its top left where the VFB spine rises to the met4 bus.
@@ -564,7 +597,7 @@ def receptor(library):
     island_y = GRID_Y + MIM_UNIT / 2
     d.via(vo_x, island_y, MET2, MET4)
     d.hwire(MET4, vo_x, CF_X + 0.25, island_y, 0.5)
-    d.vwire(MET2, vo_x, vo_bus, max(xq_bus, island_y), 0.2)
+    d.vwire(MET2, vo_x, vo_bus, cascode_vo, 0.2)
 
     hub_x, hub_y = vfb_x, cf_top - 0.35
     d.rect(MET3, hub_x - 0.3, hub_y - 0.3, CF_X, cf_top + plate)
@@ -655,13 +688,12 @@ def bias_cell(library):
     # NFET ROW: test inverter's nfet, floor sinks, clamp threshold sink
     top_n = 5.6
     vs_y, vc_y = 6.6, 7.1
-    mti, mti_gates, _ = d.strip(1.8, top_n - MTI[0], MTI[0], ["c", (MTI[1], "bottom", 0.1), "c"], "n",
-                                ["VSS", "TEB"])
+    mti, mti_gates, _ = d.strip(1.8, top_n - MTI[0], MTI[0], ["c", (MTI[1], "bottom", 0.1), "c"], "n")
     floor_w = MFLOOR[0] / 2                                      # each unit as two fingers
     items = ["c"]
     for _ in range(2 * MFLOOR_UNITS):
         items += [(MFLOOR[1], None), "c"]
-    mfl, mfl_gates, mfl_end = d.strip(3.6, top_n - floor_w, floor_w, items, "n", ["VSS", "VS"] * MFLOOR_UNITS)
+    mfl, mfl_gates, mfl_end = d.strip(3.6, top_n - floor_w, floor_w, items, "n")
     vns_y = d.comb(3.6 + SD, mfl_end - SD, top_n, "top", mfl_end + 0.45)
     mi_fingers = 8
     mi_w = MI[0] / mi_fingers
@@ -669,7 +701,7 @@ def bias_cell(library):
     for _ in range(mi_fingers):
         items += [(MI[1], None), "c"]
     mi_x = mfl_end + 1.27
-    mi, mi_gates, mi_end = d.strip(mi_x, top_n - mi_w, mi_w, items, "n", ["VSS", "VC"] * mi_fingers)
+    mi, mi_gates, mi_end = d.strip(mi_x, top_n - mi_w, mi_w, items, "n")
     d.comb(mi_x + SD, mi_end - SD, top_n, "top", mi_end + 0.45)
     d.via(mfl_end + 0.45, vns_y, LI, MET1)
     d.via(mi_end + 0.45, vns_y, LI, MET1)

@@ -32,6 +32,22 @@ xml1 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 xml2 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml3 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* MIRROR DUMMIES
+* Each Mp strip ends in a dummy at both ends, and this cell's Mb unit sits in the middle of a strip
+* of the same seven gates (layout notes). Every dummy gate is on VDD. LVS drops only the dummies
+* with every terminal on VDD, so the others are named here. Each shares one diffusion with its
+* neighbour and has the strip's end, or a diffusion of its own net, on the other side.
+xmpd1 XP VDD XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmpd2 XQ VDD XQ VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmpd3 XP VDD XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmpd4 XQ VDD XQ VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmbd1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmbd2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmbd3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmbd4 VS VDD VS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmbd5 VS VDD VS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmbd6 VS VDD VS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
+
 * ADAPTIVE ELEMENT
 * Every pfet here sits in one well on VO. With the well on VDD the body effect left the replica
 * unable to carry its current at the low VO of a dim scene.
