@@ -352,7 +352,7 @@ def receptor(library):
     """One receptor with one unit of Mb; the ports sit on its left edge and on the rails."""
     cell = Drawing(library, "receptor_cell")
     d = cell
-    vo_x, vfb_x = 0.6, 1.5                                      # VO and VFB spines on met2
+    vfb_x, vo_x = 0.6, 1.5                                      # VFB and VO spines on met2
 
     # substrate tap
     tap_y = substrate_tap(d, 33.0)
@@ -394,8 +394,8 @@ def receptor(library):
     d.vwire(LI, mfb[1], top_n - 0.1, vs_y, 0.17)
     to_rail(d, "VS", mfb[1], vs_y)
     gate_x, gate_y = mfb_gates[0]
-    d.via(gate_x, gate_y, LI, MET2)
-    d.hwire(MET2, vfb_x, gate_x, gate_y, 0.2)
+    d.via(gate_x, gate_y, LI, MET1)
+    d.hwire(MET1, vfb_x, gate_x, gate_y, 0.2)
     to_rail(d, "VNS", mas_gates[0][0], mas_gates[0][1])
 
     # GAD rises from the Mas drain
@@ -582,9 +582,9 @@ def receptor(library):
     vdd_well = d.well(left_tap - 0.205, lower_y, tap_right, mb_y + MP[0], "VDD")
 
     # MIM GRID
-    # Cf's plate carries VFB, with a tab at its top left where the VFB spine rises to the met4 bus.
-    # VO reaches Cf's top plates through an island of met3 left of the column. Every Ca top plate has
-    # exactly one met4 link, so a lost link shows in LVS.
+    # Every top plate is on VFB. Cf's plate carries VO, so no VO wiring runs beside a VFB plate, and
+    # the VFB spine reaches Cf's top plates through an island of met3 left of the column. Every Ca
+    # top plate has exactly one met4 link, so a lost link shows in LVS.
     plate = GRID_PLATE
     cf_rows = [GRID_Y + row * MIM_PITCH for row in range(CF_UNITS)]
     cf_top = cf_rows[-1] + MIM_UNIT
@@ -594,22 +594,20 @@ def receptor(library):
             link(d, (CF_X, cf_rows[index - 1]), (CF_X, uy))
     d.rect(MET3, CF_X - plate, GRID_Y - plate, CF_X + MIM_UNIT + plate, cf_top + plate)
 
-    island_y = GRID_Y + MIM_UNIT / 2
-    d.via(vo_x, island_y, MET2, MET4)
-    d.hwire(MET4, vo_x, CF_X + 0.25, island_y, 0.5)
+    d.via(vfb_x, gate_y, MET1, MET4)
+    d.hwire(MET4, vfb_x, CF_X + 0.25, gate_y, 0.5)
+    d.vwire(MET2, vfb_x, gate_y, mw_y, 0.2)
+    tab_y = cf_rows[3] + MIM_UNIT / 2
+    d.rect(MET3, vo_x - 0.3, tab_y - 0.3, CF_X, tab_y + 0.3)
+    d.via(vo_x, tab_y, MET2, MET3)
     d.vwire(MET2, vo_x, vo_bus, cascode_vo, 0.2)
 
-    hub_x, hub_y = vfb_x, cf_top - 0.35
-    d.rect(MET3, hub_x - 0.3, hub_y - 0.3, CF_X, cf_top + plate)
-    d.via(hub_x, hub_y, MET2, MET4)
-    d.vwire(MET2, vfb_x, mfb_gates[0][1], hub_y, 0.2)
-
     # VFB bus above Cf, to Ct and to the root of the Ca tree
-    bus_y = cf_top + 0.55
+    bus_y = cf_top + 0.3
     root_x, root_y = ca_position(*CA_ROOT)
     ct_y = cf_top + GROUP_GAP
-    d.vwire(MET4, hub_x, hub_y, bus_y, 0.5)
-    d.rect(MET4, hub_x - 0.25, bus_y - 0.25, root_x + 1.75, ct_y + 0.3)
+    d.rect(MET4, CF_X + 0.75, cf_top - 0.3, CF_X + 1.75, bus_y)
+    d.rect(MET4, CF_X, bus_y, root_x + 1.75, ct_y + 0.3)
 
     # Ct above Cf, its plate out to the CTB pin
     d.mim(CF_X, ct_y, MIM_UNIT, MIM_UNIT, plate=plate)
