@@ -125,9 +125,9 @@ ac and testmode runs at each corner, and the table from the sign-off run.
 Layout
 ------
 
-The core is 35.0 x 326.4 um: the bias block at one end, a dummy row at each end and the eight
-receptor cells at a 35 um pitch, with Cf, Ca and Ct drawn from one MIM unit and Mb split into one
-unit per receptor cell. ``signoff run signoff/core.toml`` finds zero DRC errors in KLayout and
+The core is 35.0 x 324.4 um: the bias block at one end, a dummy row at each end and the eight
+receptor cells at a 35 um pitch, with Cf, Ca and Ct drawn from one MIM unit, Mb split into one
+unit per receptor cell and a met5 light shield over every junction. ``signoff run signoff/core.toml`` finds zero DRC errors in KLayout and
 Magic and an LVS match. ``doc/layout.rst`` describes the drawing.
 
 .. image:: core_layout.png
@@ -156,17 +156,17 @@ The photodiodes are dark, and the test legs replace the light with about 100 pA 
 5. Lower TE. The counter resets, every mux switch opens, the buffer powers down and AOUT floats.
 
 Each receptor passes when its step V_after - V_before lies within 20% of the prediction
--(Ct/Cf) x 0.4 V = -51.0 mV, that is between -40.8 and -61.2 mV. Ct/Cf is (2.5/7)^2 for the drawn
-units, and the MIM's edge offset moves it by a few percent at the process corners. The testmode
-bench (``signoff run signoff/sulith.toml``, schematic test port, extracted core) read:
+-(Ct/Cf) x 0.4 V = -50.0 mV, that is between -40.0 and -60.0 mV. Ct is one MIM unit and Cf eight
+of the same shape, so Ct/Cf is 1/8 at every process corner. The testmode bench (``signoff sim
+signoff/sulith.toml testmode`` at each corner, schematic test port, extracted core) read:
 
-=========  ===================  ==================  ======================================
-Corner     V_before             Step                Error against that corner's Ct/Cf
-=========  ===================  ==================  ======================================
-tt         1.032 to 1.044 V     -51.8 mV            5.7%
-ss_cold    1.211 to 1.222 V     -48.5 mV            15.6%
-ff_hot     0.740 to 0.741 V     -46.5 to -46.6 mV   11.3%
-=========  ===================  ==================  ======================================
+=========  ===================  ==================  ======================
+Corner     V_before             Step                Error against 1/8
+=========  ===================  ==================  ======================
+tt         1.043 to 1.055 V     -47.4 mV            5.3%
+ss_cold    1.219 to 1.231 V     -41.7 mV            16.6%
+ff_hot     0.741 V              -44.6 mV            10.8 to 10.9%
+=========  ===================  ==================  ======================
 
 V_before falls by about 1.5 mV from one receptor to the next as the selected output settles, so
 only the step is judged. The step is Ct/Cf of TSTEP, so a fault in the divider moves it directly (Cf

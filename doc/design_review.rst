@@ -102,7 +102,8 @@ are listed in ``signoff/pending``.
      - serious
      - The filter pair, its replica and the bypass sit in a well on VS, and VB carries one p+
        diffusion. VB stays within a few uV of VS at every corner. Mad's inner diffusions are
-       uncontacted and the weak diode shares the VFB diffusion. Cf is one 7 um MIM unit scaled with Ca.
+       uncontacted and the weak diode shares the VFB diffusion. Cf is eight MIM units of the one unit
+       that Ca and Ct are drawn from.
      - Headroom and bias-filter block runs; slow-element block run (both directions); ``ac`` at
        ff_hot.
    * - 14

@@ -410,3 +410,32 @@ not cover. Fix: ``model/fit.py`` and ``model/staircase.py`` call ``step_gain`` a
 ``tools/step_figures.py``. model_gain moved from 3.80 to 3.77% at tt and from 4.61 to 4.56% at ff_hot
 (``signoff run signoff/sulith.toml``), and the staircase's run needed a 50 us step limit so that the
 0.5 ms before each edge holds enough points.
+
+VO and VFB coupled beside Cf
+----------------------------
+With Cf first drawn as eight 2.5 um units with their top plates on VO and their plate on VFB, Magic
+extracted 9.9 fF between VO and VFB (``signoff extract signoff/core.toml core``). The eight units
+drawn and extracted alone carry 6.6 fF, so the wiring added 3.3 fF, 3.3% of Cf against the 2%
+budget. Cf's VO top plates faced the VFB top plates of Ca and the VFB bus on met4, and its VFB plate
+lay over VO wiring in the nfet row and the VO well. Fix: every top plate is on VFB and Cf's plate on
+VO, so VO and VFB meet only in the units and at the spines. The same extraction reads 8.2 fF, 1.6 fF
+beyond the units' own term.
+
+End dummies kept by LVS
+-----------------------
+The first end dummies of the mirror strips had their gate on the net of their two diffusions (XP or
+XQ), and the next ones had it on VDD. LVS found 18 and then 26 pfet_01v8_lvt in the layout against 9
+in the schematic (``signoff run signoff/core.toml --only drc,lvs``): it drops only a device whose
+terminals are all on one net, and an end dummy shares a diffusion with a working unit. Fix: the
+gates stay on VDD, and the receptor's schematic names the dummies that LVS keeps (``xmpd1`` to
+``xmpd4`` and ``xmbd4`` to ``xmbd6``) as well as the three on VDD alone.
+
+Supply coupled into VFB through the shield
+------------------------------------------
+Over each receptor's VDD well the met5 shield is on VDD and lies over four of the grid's ten rows
+of top plates, all on VFB, and Magic extracts 29.8 fF from VFB to VDD (``signoff extract signoff/core.toml core``). The
+loop holds VFB, so above the adaptation corner VO moves by about 29.8/108, 0.28 times the VDD ripple.
+A scratch copy with the receptor cells' shield all on VSS read 0.55 fF, with VB's and VS's
+capacitances unchanged to 0.2 fF, because the Ca plates on met3 already hide the VB and VS rails and
+the mirror's gates from met5. Open: the shield follows the architecture's rule, and the ripple bench
+that would measure the effect is not built yet.

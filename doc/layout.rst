@@ -4,31 +4,32 @@ Drawn core
 The core is the eight receptors and the shared bias block, drawn by ``layout/core.py`` with gdstk
 into ``build/gds/core.gds`` (``make layout``). slowbias, testbias, mux8, the buffer and the logic stay
 schematic cells at the column level, and VNS is a port of the core. The column is 35.0 um wide and
-326.4 um tall.
+324.4 um tall, and a met5 light shield covers all of it.
 
 .. image:: core_layout.png
 
 The picture is made from the GDS by ``make layout-png`` and shows the column lying down, with the
-bias block on the right and the rails along the top.
+bias block on the right and the rails along the top. The met5 shield's bands are drawn as dark
+outlines.
 
 Floorplan
 ---------
 
-From the bottom of the column up, we place the bias cell (28.4 um), a dummy row (9.0 um), the eight
+From the bottom of the column up, we place the bias cell (28.4 um), a dummy row (8.0 um), the eight
 receptor cells at a pitch of 35.0 um and a second dummy row. The receptor cell is drawn once and
 placed eight times.
 
 - Seven straight met2 rails run the full height of the column over the devices. Local wiring uses
   li and met1 across the rails and met2 for the few vertical runs inside a cell.
-- Each receptor cell holds one Mb unit (one of ``xmb1`` to ``xmb8``) beside Ml in its VDD well, so
-  every Mp mirrors the mean of the eight units.
-- Cf, Ct and the eleven Ca units sit on met3 and met4 over the devices, in a 4 x 4 grid of 7 um
-  spots at 8.5 um pitch.
+- Each receptor cell holds one Mb unit (one of ``xmb1`` to ``xmb8``) in its VDD well, so every Mp
+  mirrors the mean of the eight units.
+- Ct, Cf and Ca are drawn from one 2.5 um square MIM unit on met3 and met4 over the devices: Ct is
+  one unit, Cf eight and Ca 79.
 - Mad, its replica and Mw sit in one well on VO. The filter pair, its replica and the bypass sit in
   one well on VS. Mp, the cascode, Ml and Mb share the receptor's VDD well, and the clamp replica and
   the test inverter's pfet share the bias cell's.
-- Each dummy row holds three nfets, five Mp units and three MIM units of the grid's shape, with every
-  terminal on its supply. LVS drops them as shorted devices.
+- Each dummy row holds three nfets, five Mp units and eighteen MIM units of the receptor's unit in
+  the grid's nine columns, with every terminal on its supply. LVS drops them as shorted devices.
 
 Rails and ports:
 
@@ -44,7 +45,7 @@ VDD           met2, x = 33.3  0.8 um wide
 TE            met2, x = 34.3  port
 VO0 to VO7    met1, x = 0     1.25 um above the bottom of receptor cell i
 PD0 to PD7    met1, x = 0     3.935 um above the bottom of receptor cell i
-CTB0 to CTB7  met3, x = 0     30.25 um above the bottom of receptor cell i
+CTB0 to CTB7  met3, x = 0     29.83 um above the bottom of receptor cell i
 ============  ==============  ============================================
 
 TE is the outermost rail and has VDD as its only neighbour. In the benches TE is held low through
@@ -57,29 +58,125 @@ Receptor cell
 
 From the bottom of the cell up, the devices are the substrate tap, the nfet row (Cm as two fingers,
 Mfb, Mn and Mas, with their gate pads on the PD bus), the well on VO with the adaptive element, and
-the VDD well. In the VDD well the two Mp strips of five units each share an XQ bus between them and
-have their XP contacts below the lower strip and above the upper one. The cascode sits at the left
-end of the upper strip, and Ml, Mb and the well tap form the top row.
+the VDD well. In the VDD well the two Mp strips share an XQ bus between them and have their XP
+contacts below the lower strip and above the upper one. Above them come the cascode and Ml in one
+row, the well tap, and the strip that holds this cell's Mb unit.
 
-The MIM grid fills the cell above the devices:
+The MIM grid fills the cell above the devices. Every top plate is on VFB.
 
-======  =======  =======  =======  =======
-Row     Col. 0   Col. 1   Col. 2   Col. 3
-======  =======  =======  =======  =======
-3       Ct       Ca       Ca       empty
-2       hub      Ca       Ca       Ca
-1       Cf       Ca       Ca       Ca
-0       empty    Ca       Ca       Ca
-======  =======  =======  =======  =======
+- Cf is a column of eight units at x = 2.25 um on a plate of its own, which carries VO and takes VO
+  from the met2 spine through a tab at its fourth unit. The VFB spine reaches the lowest top plate
+  through an island of met3 left of the column.
+- Ct sits above Cf on its own plate, which runs out to the CTB pin. A met4 bus above Cf joins the
+  top plate of Cf's last unit to Ct and to the first Ca unit.
+- Ca is a block of eight columns and ten rows at 3.34 um pitch from x = 6.25 um on one VSS plate,
+  less the spot in column 7, row 4, which holds the shield's VDD tie. Each top plate has exactly one
+  met4 link, to the unit it was reached from in a breadth-first walk from the first unit, so a unit
+  that loses its link shows up in LVS.
+- Units on one plate are 0.84 um apart (capm.2a). Between plates the units are 1.5 um apart and the
+  plates overhang their capm by 0.15 um, which keeps Magic's 1.34 um between a capm and unrelated met3.
+- 79 Ca units are what fit the cell, so 1/beta is (8 + 79 + 1)/8 = 11.0 before parasitics, against
+  12.1 with the former 7 um units. Because every capacitor is made of the same unit, Ct/Cf is 1/8 and
+  Ca/Cf 79/8 at every dw.
 
-- Cf has its own plate on VFB, with a tab into the hub spot above it. The hub carries the VFB via
-  stack from the met2 spine up to the met4 bus, and VO reaches Cf's top plate through an island of
-  met3 in the same spot.
-- Ct is a 2.5 um square in the middle of its spot, and its plate runs out to the CTB pin.
-- The Ca units share one VSS plate. Each top plate has exactly one met4 link, to the bus or to a
-  neighbour nearer the bus, so a unit that loses its link shows up in LVS.
-- Plates around Cf and Ct overhang their capm by 0.15 um, so that the 1.5 um gap keeps Magic's
-  1.34 um between a capm and unrelated met3.
+With the bottom plate on VO, no VO wiring runs beside a VFB plate. Magic extracts 8.18 fF between
+VO and VFB. Eight units of the column drawn and extracted alone carry 6.6 fF between their plates,
+which is the units' own term, so the wiring adds 1.6 fF, 1.6% of Cf. A lone unit carries 0.64 fF,
+so Ct's own term is 4.9% of its 12.5 fF against 6.6% for Cf, and Ct/Cf as extracted is about 1.8%
+below 1/8. VFB sees 120.5 fF to VSS and 29.8 fF to VDD beside Ca (see the shield below).
+
+Light shield
+------------
+
+The core lies under the light it senses, and at office light a bare junction collects about 25 fA
+per um2, against Mad's 70 fA. Met5 therefore covers the whole core, 35 um wide, with no opening over
+any device. It is tied to VDD over the bias cell and over each receptor's VDD well, and to VSS over
+the rest:
+
+==============  ======  ==================================  =============================================
+Cell            Net     Band (y in the cell, um)            Tie
+==============  ======  ==================================  =============================================
+Bias cell       VDD     0 to 26.8                           via4 on Cb's VDD strap at the VDD rail
+Dummy row       VSS     0 to 8.0                            via4 on the dummy units' top plates, beside the last one
+Receptor cell   VSS     0 to 8.61 (nfet row, VO well)       through the band above, from the cell below
+Receptor cell   VDD     10.21 to 23.72 (VDD well)           via2 to via4 on the VDD rail, in the Ca spot left out
+Receptor cell   VSS     25.32 to 35.0 (MIM grid)            via3 and via4 on a met3 bridge from the Ca plate to the next cell's plate
+==============  ======  ==================================  =============================================
+
+The upper VSS band of one receptor cell and the lower band of the next form one piece, as do the
+dummy rows with the bands beside them. The gaps are 1.6 um (met5.2) and lie where no diffusion, tap
+or well is drawn:
+
+- between the bias cell and the lower dummy row, in the bias cell's top margin, which is 1.6 um
+  above its VDD well;
+- between the VO well (top at 8.40 um) and the VDD well (bottom at 10.42 um);
+- above the VDD well (top at 23.52 um), under the MIM grid.
+
+The layout script stops if the gap between the VO and VDD wells would cross either well. The ties'
+met3 keeps 1.34 um from every capm that is not on its own plate.
+
+Over the receptor's VDD well the shield lies above the Ca top plates, and Magic extracts 29.8 fF from
+VFB to VDD. A scratch copy with the receptor cells' shield all on VSS read 0.55 fF from VFB to VDD,
+and VB's and VS's capacitances within 0.2 fF of this drawing, because the Ca plates on met3 already
+hide the VB and VS rails and the mirror's gates from met5. VB sees 113.6 fF to VDD against 66.7 fF
+to VSS, 33.0 fF to VC, 28.8 fF to VS and 52.9 fF to the eight receptors' XP and XQ. The shield adds
+less than 5 fF of that to VSS, but VB's coupling to nets other than VDD is 14% of Cb, not the 2.5%
+the architecture asks. Most of it comes from the rails beside VB and from the Ca plates above it.
+
+Bare junction
+-------------
+
+``layout/bare.py`` reads the GDS that ``make layout`` writes and sums the diffusion, tap and n-well
+area that no met5 covers. The layout script tags each of these shapes with its net (a GDS property),
+so the area is also split by net; PD is left out, and a shape drawn without a tag counts under
+``untagged``. A missing or unreadable GDS, no met5, or no shapes on one of the three layers is an
+error. The command bench ``shield`` in ``signoff/sulith.toml`` prints the figures, and the row
+``bare_junction`` holds the total at 0 um2. ``signoff sim signoff/sulith.toml shield --corner tt``
+read 0 um2 of 7681 um2 of junction, on every layer and every net. Without a shield, 18.4 um2 of each
+VO well, the p+ on VFB and Mad's inner nodes were bare.
+
+Mirror surroundings
+-------------------
+
+The three mirror strips of each receptor cell are alike: seven gates of W=2, L=4 um on one
+diffusion 30.32 um long from x = 1.8 um, with 0.29 um contacted diffusions between the gates. The
+end gates are dummies with their gate on VDD, tied through a small well tap at each end of the Mp
+strips. An end dummy shares its inner diffusion with the unit beside it and has a second diffusion
+of the same net, so LVS keeps it as a device, and the receptor's schematic names it (``xmpd1`` to
+``xmpd4``). The Mb strip has Mb in the middle, three dummies on VDD diffusions to its left and
+three on VS diffusions to its right (``xmbd1`` to ``xmbd6``); LVS drops the three with every
+terminal on VDD.
+
+==========  ========  =================  =================
+Strip       Gate      Left neighbour     Right neighbour
+==========  ========  =================  =================
+Lower Mp    1         end dummy (XP)     Mp
+Lower Mp    2 to 4    Mp                 Mp
+Lower Mp    5         Mp                 end dummy (XQ)
+Upper Mp    1         end dummy (XP)     Mp
+Upper Mp    2 to 4    Mp                 Mp
+Upper Mp    5         Mp                 end dummy (XQ)
+Mb          3         dummy (VDD)        dummy (VS)
+==========  ========  =================  =================
+
+Every neighbour is an L=4 um gate at the same 4.29 um pitch. The lower Mp strip and the Mb strip
+each have one long side 0.18 um from the well edge, while the upper Mp strip lies inside the well.
+
+Fingers
+-------
+
+These devices are drawn as several fingers side by side on one strip:
+
+=========================  =============  =======  ========
+Device                     Finger W (um)  L (um)   Fingers
+=========================  =============  =======  ========
+Cm (xmcm)                  2              0.5      2
+Floor sinks (xmfloor1-4)   4              0.5      8, two a unit
+Mi (xmi)                   2              0.15     8
+=========================  =============  =======  ========
+
+The schematics still name each of these as one wide device. Mp, Ml, Mb, the clamp replica and the
+series stacks are drawn as separate units, one instance each.
 
 Bias cell
 ---------
@@ -141,51 +238,52 @@ Parameters
 Every size and count at the top of ``layout/core.py`` is copied from ``spice/receptor.sp`` and
 ``spice/bias.sp`` and must follow them. The drawing derives its positions from them, but a few
 assumptions hold only for the present netlists: Mad is six devices at two per strip, Mp is two equal
-strips, the grid holds Cf, Ct and eleven Ca units, the Mfloor units are drawn as two fingers each and
-Mi as eight, the clamp replica runs three units to a strip, and the filter pair is one device to a
-strip. The script stops with a message when
-a change breaks one of these.
+strips of five units between end dummies, Ca fills its block but for the tie's spot, the Mfloor
+units are drawn as two fingers each and Mi as eight, the clamp replica runs three units to a strip,
+and the filter pair is one device to a strip. The script stops with a message when a change breaks
+one of these.
 
 Results
 -------
 
 All figures come from the extracted layout unless noted. The run ``signoff run signoff/core.toml``
-(about 15 s on this machine), with the filter pair on two strips, passed with zero DRC errors in both decks, an LVS match and the planted fault
-``ca_unit_open`` caught by LVS. The row ``core_gain`` reads the eight outputs of the core_step bench:
+(about 16 s on this machine) passed with zero DRC errors in both decks, an LVS match and the planted
+fault ``ca_unit_open`` caught by LVS. The row ``core_gain`` reads the eight outputs of the core_step
+bench:
 
 =========  ======  ===============  =============
 Corner     ibg     Gain (V/e-fold)  Overshoot (%)
 =========  ======  ===============  =============
-tt         10 pA   0.358            2.8
-tt         100 nA  0.520            0.66
-ss_cold    10 pA   0.329            0.70
-ss_cold    100 nA  0.495            0.04
-ff_hot     10 pA   0.378            2.5
-ff_hot     100 nA  0.531            0.45
+tt         10 pA   0.348            2.6
+tt         100 nA  0.502            0.61
+ss_cold    10 pA   0.317            0.47
+ss_cold    100 nA  0.475            0.03
+ff_hot     10 pA   0.372            2.9
+ff_hot     100 nA  0.520            0.42
 =========  ======  ===============  =============
 
-The same bench on the schematic (``signoff sim signoff/core.toml core_step --corner tt
---schematic``) reads 0.364 at 10 pA and 0.520 at 100 nA.
-
-Magic extracts 7.2 fF between VO and VFB beside Cf's 102 fF. A lone 7 um unit extracted alone
-already carries 4.5 fF between its plates, which every unit of Cf, Ca and Ct carries in proportion
-to its area, so the ratios hold. The other 2.7 fF come from the wiring, which is 2.7% of Cf against
-the 2% that the architecture budgets. VFB also sees 67 fF to VSS, 49 fF of it from the Ca units' own
-term.
+The gain is about 3% lower than with the former 7 um units, mostly because 1/beta fell from 12.1 to
+11.0.
 
 Column on the extracted core
 ----------------------------
 
 With the core's layout listed in ``signoff/sulith.toml``, every column bench simulates this
-extracted core, and ``signoff run signoff/sulith.toml`` meets every binding row at the three corners
-in about 160 s (the README's table). Beside the schematic, the extracted core reads:
+extracted core. The benches below were run one at a time with ``signoff sim signoff/sulith.toml
+BENCH --corner C`` on this drawing (other blocks as schematics); the whole ``signoff run`` was not
+repeated:
 
-- ac: the -3 dB corner at 10 pA is 474 to 1289 Hz, against 637 to 1296 Hz on the schematic (``signoff sim ... --schematic``). With the
-  core's coupling capacitors removed from a scratch copy of the deck, tt reads 815 Hz instead of
-  616 Hz, and the 0.57 fF that Magic finds between PD and VO, beside Cm's 0.5 to 1 fF, alone costs 7%.
-- testmode: the step error is 5.7 to 15.6%, against 4.3 to 8.5% on the schematic (``signoff sim
-  ... --schematic``). The difference is
-  mostly the wiring between VO and VFB, which Cf counts and Ct does not.
+=========  =====================  ==================  ===================  ======================
+Corner     step: gain (V/e-fold)  step: overshoot     ac: -3 dB at 10 pA   testmode: step error
+=========  =====================  ==================  ===================  ======================
+tt         0.348 to 0.507         4.8%                590 to 593 Hz        5.3%
+ss_cold    not run                not run             441 to 442 Hz        16.6%
+ff_hot     0.338 to 0.519         13.1%               1262 to 1277 Hz      10.8 to 10.9%
+=========  =====================  ==================  ===================  ======================
+
+- The test step is now judged against 1/8 at every corner. It reads -47.4 mV at tt, -41.7 mV at
+  ss_cold and -44.6 mV at ff_hot against the predicted -50.0 mV.
+- At ff_hot the stretch row overshoot_bright reads 9.1% at 100 nA (at most 10%).
 - The tester's TE pin (1 kOhm and 2 pF) stalled the transient after a light step while abstol was
   1e-16 A; TE is therefore the outermost rail, and abstol is 1e-15 A (see the design-failure notes).
 
@@ -197,14 +295,19 @@ Checks
 outside ``signoff/`` and CI. Not run on the layout: antenna and density rules (signoff runs neither
 on this cell), and the block runs in ``doc/blocks.rst``, which stay on the schematic.
 
-Planted fault ``ca_unit_open``: the last unit of Ca keeps its capacitor but loses the met4 link of
-its top plate, so in every receptor cell that unit hangs unconnected. LVS against the core's
-schematic must catch it.
+Planted fault ``ca_unit_open``: the last unit of Ca in link order, a leaf of the tree, keeps its
+capacitor but loses the met4 link of its top plate, so in every receptor cell that unit hangs
+unconnected. LVS against the core's schematic catches it.
+
+Planted fault ``cf_halved``: four of Cf's eight units lose their capm in the receptor cell and their
+instances in the schematic. Their met4 plates stay, because they carry VFB up the column to Ct and
+Ca, so DRC and LVS stay clean and the column's row ``transient_gain`` must catch it.
 
 Planted fault ``filter_shorted``: the bypass pfet ``xmtb`` has its gate on VSS in place of TEB, in
 ``spice/bias.sp`` and in the bias cell, where its pad is joined in met1 to the Ib0 sink's VSS contact.
 The bypass is then always on and VB sits on VS. DRC and LVS stay clean, so the column's step bench
-must catch it through the row ``transient_gain``. On the extracted core the uniform step reads:
+must catch it through the row ``transient_gain``. With the former 7 um MIM units, before the shield,
+the extracted core's uniform step read:
 
 =========  ======  =====================  =====================
 Corner     ibg     Clean (V/e-fold)       Faulted (V/e-fold)

@@ -104,7 +104,6 @@ class Drawing:
 
     def __init__(self, library, name):
         self.cell = library.new_cell(name)
-        self.shields = []
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -258,9 +257,8 @@ class Drawing:
         return y0 - WELL_ENCLOSURE, y1 + WELL_ENCLOSURE
 
     def shield(self, net, y0, y1):
-        """A met5 band across the whole cell."""
-        self.rect(MET5, 0, y0, CELL_WIDTH, y1)
-        self.shields.append((net, snap(y0), snap(y1)))
+        """A met5 band across the whole cell, tagged with the supply that its ties reach."""
+        self.rect(MET5, 0, y0, CELL_WIDTH, y1, net=net)
 
     # MIM CAPACITOR
     def mim(self, x, y, side_x, side_y, bottom=True, plate=CAPM_BOTTOM):
@@ -471,8 +469,8 @@ def receptor(library):
     # Bottom to top: Mp strip, XQ bus, Mp strip, XP bus, the cascode and Ml, tap, Mb strip. The three
     # mirror strips have seven L=4 gates at one spacing: an end dummy, five units, an end dummy. The
     # Mp strips alternate XP and XQ contacts; XP runs below the lower strip and above the upper. An
-    # end dummy has both diffusions on the net of the unit beside it and its gate on a small well tap
-    # at the strip's end, so LVS drops it as a shorted device.
+    # end dummy has both diffusions on the net of the unit beside it and its gate on VDD through a
+    # small well tap at the strip's end. LVS keeps these dummies, so the schematic names them.
     pm_x = 1.8
     lower_y = 10.6
     xp_low = lower_y - 0.4
@@ -480,13 +478,17 @@ def receptor(library):
     upper_y = xq_bus + 0.4
     xp_high = upper_y + MP[0] + 1.0
     ml_y = xp_high + 0.4
-    mp_nets = ["XP"] + ["XP", "XQ"] * (MP_UNITS // 4 + 1) + ["XQ"]
-    left_tap, right_tap = pm_x - 0.595, pm_x + strip_width(["c"] + [(MP[1], None), "c"] * MIRROR_GATES) + 0.685
+    inner = [("XP", "XQ")[index % 2] for index in range(MP_UNITS // 2 + 1)]
+    mp_nets = inner[:1] + inner + inner[-1:]
+    left_tap = pm_x - 0.595
+    right_tap = pm_x + strip_width(["c"] + [(MP[1], None), "c"] * MIRROR_GATES) + 0.685
     d.tap(left_tap - 0.205, lower_y, left_tap + 0.205, upper_y + MP[0], "n", "VDD")
     d.tap(right_tap - 0.205, lower_y, right_tap + 0.205, upper_y + MP[0] + 0.5, "n", "VDD")
     xq_cells, xp_low_cells, xp_high_cells = [], [], []
-    for row_y, xp_y, xp_cells, ends in ((lower_y, xp_low, xp_low_cells, ("top", "bottom")),
-                                        (upper_y, xp_high, xp_high_cells, ("bottom", "top"))):
+    for row_y, xp_y, xp_cells in ((lower_y, xp_low, xp_low_cells), (upper_y, xp_high, xp_high_cells)):
+        # each end dummy's pad goes on the side away from its diffusions' bus
+        away = {"XP": "top" if xp_y < row_y else "bottom", "XQ": "bottom" if xq_bus > row_y else "top"}
+        ends = (away[mp_nets[0]], away[mp_nets[-1]])
         items = ["c", (MP[1], ends[0]), "c"]
         for _ in range(MIRROR_GATES - 2):
             items += [(MP[1], "top"), "c"]
@@ -1036,6 +1038,8 @@ def check_parameters():
         problems.append("the filter pair is drawn one device to a strip within the cell")
     if MB_UNITS != RECEPTORS:
         problems.append("one Mb unit is drawn in each receptor cell")
+    if MIRROR_GATES != MP_UNITS // 2 + 2 or MB_POSITION != MIRROR_GATES // 2:
+        problems.append("each mirror strip holds five units between end dummies, Mb in the middle of its own")
     if problems:
         raise SystemExit("layout/core.py: " + "; ".join(problems))
 

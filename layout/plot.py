@@ -9,6 +9,7 @@ import klayout.lay as lay
 
 # Implants and marker layers hide the devices at this scale.
 HIDDEN = {"93/44", "94/20", "95/20", "125/44", "66/44", "67/44", "68/44", "69/44"}
+SHIELD = "72/20"             # met5, drawn as outlines so that the bands and gaps show
 
 
 def main():
@@ -32,8 +33,13 @@ def main():
         view.load_layer_props(str(properties))
     view.max_hier()
     for layer in view.each_layer():
-        if f"{layer.source_layer}/{layer.source_datatype}" in HIDDEN:
+        source = f"{layer.source_layer}/{layer.source_datatype}"
+        if source in HIDDEN:
             layer.visible = False
+        elif source == SHIELD:
+            layer.dither_pattern = 1
+            layer.frame_color = 0x202020
+            layer.width = 2
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     box = turned.dbbox()

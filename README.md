@@ -62,8 +62,8 @@ is the datasheet, with the production-test procedure.
 
 The plot comes from `make sim` (the step bench at tt, extracted core).
 
-The drawn core is 35.0 x 326.4 um: the bias block at one end, a dummy row at each end and the eight
-receptor cells at a 35 um pitch. `signoff run signoff/core.toml` checks it alone (zero DRC errors in
+The drawn core is 35.0 x 324.4 um: the bias block at one end, a dummy row at each end and the eight
+receptor cells at a 35 um pitch, all under a met5 light shield. `signoff run signoff/core.toml` checks it alone (zero DRC errors in
 KLayout and Magic, an LVS match, and the row core_gain on the extracted core at the three corners).
 `doc/layout.rst` describes the drawing.
 
