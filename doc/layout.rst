@@ -301,7 +301,9 @@ unconnected. LVS against the core's schematic catches it.
 
 Planted fault ``cf_halved``: four of Cf's eight units lose their capm in the receptor cell and their
 instances in the schematic. Their met4 plates stay, because they carry VFB up the column to Ct and
-Ca, so DRC and LVS stay clean and the column's row ``transient_gain`` must catch it.
+Ca, so DRC and LVS stay clean and the column's row ``transient_gain`` must catch it. On a patched
+copy the step bench at tt (``signoff sim``, extracted core) read 0.59 to 0.87 V/e-fold, with 15 of
+the row's 20 points above 0.6.
 
 Planted fault ``filter_shorted``: the bypass pfet ``xmtb`` has its gate on VSS in place of TEB, in
 ``spice/bias.sp`` and in the bias cell, where its pad is joined in met1 to the Ib0 sink's VSS contact.
@@ -318,4 +320,6 @@ ss_cold    100 pA  0.337 to 0.341         0.544 to 0.548
 =========  ======  =====================  =====================
 
 Only the first two points exceed 0.6, and no other point of the row's fifteen does. The core's own
-``core_gain`` row stays met with the fault (0.403 to 0.533 V/e-fold, against 0.328 to 0.531).
+``core_gain`` row stays met with the fault (0.403 to 0.533 V/e-fold, against 0.328 to 0.531). On
+this drawing a patched copy's step bench at tt read up to 0.710 V/e-fold at 100 pA, with 2 of the
+row's 20 points above 0.6.

@@ -78,8 +78,9 @@ the 32 gains from those of the extracted core, over the transistors' gain.
 Planted fault
 -------------
 
-``tests/faults/cf_halved.patch`` draws Cf at half its area in the schematic and in the layout. On a
-patched copy at tt (``signoff sim`` of the model bench, by hand) the extracted core's gains rose to
+``tests/faults/cf_halved.patch`` takes four of Cf's eight units out of the schematic and the
+layout. When Cf was still one 7 um unit, the fault drew it at half its area, and on a patched copy
+at tt (``signoff sim`` of the model bench, by hand) the extracted core's gains rose to
 0.62 to 0.92 V/e-fold and the model's to 0.61 to 0.91 V/e-fold, with Cf fitted at 57.6 fF instead of
 107.7 fF, so the model's gain moved with the circuit and ``gain_error_pct`` read 6.1%. In
 ``signoff run`` the fault is caught by the row transient_gain.

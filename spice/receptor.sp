@@ -33,10 +33,9 @@ xml2 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 xml3 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MIRROR DUMMIES
-* Each Mp strip ends in a dummy at both ends, and this cell's Mb unit sits in the middle of a strip
-* of the same seven gates (layout notes). Every dummy gate is on VDD. LVS drops only the dummies
-* with every terminal on VDD, so the others are named here. Each shares one diffusion with its
-* neighbour and has the strip's end, or a diffusion of its own net, on the other side.
+* Each Mp strip has a dummy at both ends, and this cell's Mb unit sits in the middle of a strip of
+* the same seven gates. Every dummy gate is on VDD, and each dummy's diffusions are on the net of
+* the unit beside it. LVS drops only the three with every terminal on VDD.
 xmpd1 XP VDD XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
 xmpd2 XQ VDD XQ VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
 xmpd3 XP VDD XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
