@@ -115,13 +115,27 @@ or well is drawn:
 The layout script stops if the gap between the VO and VDD wells would cross either well. The ties'
 met3 keeps 1.34 um from every capm that is not on its own plate.
 
-Over the receptor's VDD well the shield lies above the Ca top plates, and Magic extracts 29.8 fF from
-VFB to VDD. A scratch copy with the receptor cells' shield all on VSS read 0.55 fF from VFB to VDD,
-and VB's and VS's capacitances within 0.2 fF of this drawing, because the Ca plates on met3 already
-hide the VB and VS rails and the mirror's gates from met5. VB sees 113.6 fF to VDD against 66.7 fF
-to VSS, 33.0 fF to VC, 28.8 fF to VS and 52.9 fF to the eight receptors' XP and XQ. The shield adds
-less than 5 fF of that to VSS, but VB's coupling to nets other than VDD is 14% of Cb, not the 2.5%
-the architecture asks. Most of it comes from the rails beside VB and from the Ca plates above it.
+Magic extracts these capacitances of receptor 3 and of VB, with the shield and from a scratch copy
+of this drawing without it (``signoff extract signoff/core.toml core``):
+
+==========  ================  ==============  ============================================
+Node        Without (fF)      With (fF)       Change
+==========  ================  ==============  ============================================
+VO          33.6              34.8            +0.6 to VSS, +0.6 to VDD, VO-VFB 8.18 both
+VFB         95.2              161.7           +37.3 to VSS, +29.2 to VDD
+VB          307.2             309.2           +1.7 to VDD, +0.35 to VSS
+==========  ================  ==============  ============================================
+
+The shield's own share of VB's coupling to nets other than VDD is therefore well under 2.5% of Cb.
+VB as a whole sees 66.7 fF to VSS, 33.0 fF to VC, 28.8 fF to VS and 52.9 fF to the receptors' XP and
+XQ, 14% of Cb, which comes from the rails beside VB and from the Ca plates above it.
+
+Over each receptor's VDD well the shield lies above four rows of top plates, all on VFB, which is
+where VFB's 29.2 fF to VDD comes from. A scratch copy with the receptor cells' shield all on VSS
+read 0.55 fF from VFB to VDD, with VB's and VS's capacitances within 0.2 fF of this drawing, because
+the Ca plates on met3 already hide the VB and VS rails and the mirror's gates from met5 (see the
+design-failure notes). VFB's added capacitance to VSS counts in 1/beta, which is about 11.7 with
+the extracted parasitics.
 
 Bare junction
 -------------
