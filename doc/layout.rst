@@ -50,8 +50,8 @@ CTB0 to CTB7  met3, x = 0     29.83 um above the bottom of receptor cell i
 
 TE is the outermost rail and has VDD as its only neighbour. In the benches TE is held low through
 1 kOhm and 2 pF, and any coupling from it to a bias net that moves after a light step made the
-transient collapse to nanosecond steps (see the design-failure notes). For the same reason Mb's VS
-drain faces the VS rail, so its strap does not pass under TE.
+transient collapse to nanosecond steps (see the design-failure notes). For the same reason the VS
+strap of Mb's strip ends short of the VNS rail and never passes under TE.
 
 Receptor cell
 -------------
@@ -71,8 +71,8 @@ The MIM grid fills the cell above the devices. Every top plate is on VFB.
   top plate of Cf's last unit to Ct and to the first Ca unit.
 - Ca is a block of eight columns and ten rows at 3.34 um pitch from x = 6.25 um on one VSS plate,
   less the spot in column 7, row 4, which holds the shield's VDD tie. Each top plate has exactly one
-  met4 link, to the unit it was reached from in a breadth-first walk from the first unit, so a unit
-  that loses its link shows up in LVS.
+  met4 link, to the unit it was reached from in a breadth-first walk from the unit that the bus
+  reaches, so a unit that loses its link shows up in LVS.
 - Units on one plate are 0.84 um apart (capm.2a). Between plates the units are 1.5 um apart and the
   plates overhang their capm by 0.15 um, which keeps Magic's 1.34 um between a capm and unrelated met3.
 - 79 Ca units are what fit the cell, so 1/beta is (8 + 79 + 1)/8 = 11.0 before parasitics, against

@@ -56,10 +56,13 @@ dc_slow           VO and VFB held, VO - VFB from -0.3 to        adaptive element
                   +0.35 V; VS and VB held, VB - VS from
                   -0.2 to +0.2 V, DC                            bias filter
 ac_caps           every node held at its 10 pA level, one       the capacitances of the receptor and of
-                  driven at 1 kHz at a time                     VB and VS
+                  driven at 1 kHz at a time                     VB and VS, plus the drawn core's wiring
+                                                                around receptor 3
 ================  ============================================  ==========================================
 
-The block runs use ngspice's own start-up file. Under signoff's (``ngbehavior=hsa``) every DC point
+The block runs see the receptor's schematic, so ``fit.py`` adds the capacitors that the core's
+netlist in ``$SIGNOFF_NETLIST`` carries on VO, VFB, PD and CTB of receptor 3 (none in a schematic
+run). The block runs use ngspice's own start-up file. Under signoff's (``ngbehavior=hsa``) every DC point
 of the receptor fell back to gmin stepping and took about 3 s, and the operating points agreed
 within 0.02% at tt.
 

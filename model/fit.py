@@ -20,6 +20,8 @@ BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 STEPS = [(2e-3, 1.2), (30e-3, 1 / 1.2)]
 SCENES = ["mixed", "uniform"]
 LIGHT_ROW = 4                       # 10 pA in dc_light's sweep, 1 pA x 10^(row/4)
+WIRED = 3                           # the receptor of the drawn core whose wiring the model takes
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class FitError(MeasureError):
@@ -52,6 +54,48 @@ def read_prints(text, names):
     if missing:
         raise FitError("not printed: " + ", ".join(missing))
     return values
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)[fF]?", text)
+    if not match:
+        raise FitError(f"'{text}' is not a capacitance")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def wiring_caps(netlist, index=WIRED):
+    """Capacitances that the core's netlist adds around one receptor, under ac_caps' names.
+
+    The block runs see the receptor's schematic, so the extracted core's capacitors (its C lines)
+    are added on top. A core without C lines, as in a schematic run, adds nothing.
+    """
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise FitError(f"cannot read {netlist}: {error}") from None
+    body = re.search(r"^\.subckt core\b.*?^\.ends\b", text, re.S | re.M | re.I)
+    if not body:
+        raise FitError(f"{netlist}: no core subcircuit")
+    nodes = {"vo": f"VO{index}", "fb": f"xr{index}_vfb", "pd": f"PD{index}", "ctb": f"CTB{index}"}
+    pairs = {}
+    for line in body.group(0).splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        if len(fields) != 4:
+            raise FitError(f"unread capacitor: {line.strip()}")
+        key = frozenset(fields[1:3])
+        pairs[key] = pairs.get(key, 0.0) + spice_value(fields[3])
+
+    def between(a, b):
+        return pairs.get(frozenset((nodes[a], nodes[b])), 0.0)
+
+    def total(a):
+        return sum(value for key, value in pairs.items() if nodes[a] in key and len(key) == 2)
+
+    return {"from_vo": total("vo"), "vo_fb": between("vo", "fb"), "vo_pd": between("vo", "pd"),
+            "from_fb": total("fb"), "fb_pd": between("fb", "pd"), "fb_ctb": between("fb", "ctb"),
+            "from_pd": total("pd")}
 
 
 # FITTING
@@ -325,6 +369,8 @@ def block_runs(folder, header, netlist, ut):
     names = ["from_vo", "vo_fb", "vo_pd", "from_fb", "fb_pd", "fb_ctb", "from_pd", "from_vb", "bias_vb", "bias_vs"]
     log = run_deck(folder, "ac_caps", fill((BLOCKS / "ac_caps.sp").read_text(), dict(common, **point)))
     caps = read_prints(log, names)
+    for name, value in wiring_caps(netlist).items():
+        caps[name] += value
     parameters.update({
         "cf": caps["vo_fb"],
         "ct": caps["fb_ctb"],

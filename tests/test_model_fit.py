@@ -199,3 +199,36 @@ def test_staircase_level_gains_known_answer():
         assert rising == pytest.approx(0.4, rel=0.01)
         assert falling == pytest.approx(0.4, rel=0.01)
         assert adapted == pytest.approx(0.4 * math.log(background), rel=1e-3)
+
+
+# WIRING OF THE DRAWN CORE
+
+def test_wiring_sums_one_receptor_in_both_node_orders():
+    caps = fit.wiring_caps(CASES / "model_core_wiring.spice")
+    assert caps["vo_fb"] == pytest.approx(5e-15)
+    assert caps["vo_pd"] == pytest.approx(0.5e-15)
+    assert caps["fb_pd"] == pytest.approx(0.7e-15)
+    assert caps["fb_ctb"] == pytest.approx(0.4e-15)
+    assert caps["from_vo"] == pytest.approx(15.5e-15)
+    assert caps["from_fb"] == pytest.approx(126.1e-15)
+    assert caps["from_pd"] == pytest.approx(3.2e-15)
+
+
+def test_wiring_of_another_receptor():
+    caps = fit.wiring_caps(CASES / "model_core_wiring.spice", index=4)
+    assert caps["vo_fb"] == pytest.approx(9e-15)
+    assert caps["from_pd"] == 0
+
+
+def test_schematic_core_adds_nothing():
+    caps = fit.wiring_caps(CASES / "model_core_schematic.spice")
+    assert set(caps.values()) == {0.0}
+
+
+def test_wiring_garbled_or_missing_fails():
+    with pytest.raises(fit.FitError):
+        fit.wiring_caps(CASES / "model_core_garbled.spice")
+    with pytest.raises(fit.FitError):
+        fit.wiring_caps(CASES / "no_such_netlist.spice")
+    with pytest.raises(fit.FitError):
+        fit.wiring_caps(CASES / "model_prints.log")
