@@ -439,3 +439,12 @@ A scratch copy with the receptor cells' shield all on VSS read 0.55 fF, with VB'
 capacitances unchanged to 0.2 fF, because the Ca plates on met3 already hide the VB and VS rails and
 the mirror's gates from met5. Open: the shield follows the architecture's rule, and the ripple bench
 that would measure the effect is not built yet.
+
+Model off the drawn core after the shield
+-----------------------------------------
+With the shield drawn, the model bench read 9.0% at tt and 10.95% at ff_hot against the 10% limit
+(``signoff sim signoff/sulith.toml model``), where it had read 3.8 and 4.6%. The model's capacitances
+came from block runs of the receptor's schematic alone, and the shield adds 66 fF to VFB, 37 fF to
+VSS and 29 fF to VDD, so the model's 1/beta was about 5% low. Fix: ``model/fit.py`` adds the
+extracted core's capacitors around receptor 3 to the block runs' capacitances. The bench then read
+3.9% at tt, 4.4% at ss_cold and 2.9% at ff_hot.

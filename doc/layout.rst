@@ -298,6 +298,9 @@ ff_hot     0.338 to 0.519         13.1%               1262 to 1277 Hz      10.8 
 - The test step is now judged against 1/8 at every corner. It reads -47.4 mV at tt, -41.7 mV at
   ss_cold and -44.6 mV at ff_hot against the predicted -50.0 mV.
 - At ff_hot the stretch row overshoot_bright reads 9.1% at 100 nA (at most 10%).
+- At tt the idle bench reads 3.59 nA and the ramp bench 3.65 mV. The noise bench reads 1.36 times
+  the shot noise at tt and 1.49 at ss_cold.
+- The model bench reads 3.9, 4.4 and 2.9% at tt, ss_cold and ff_hot (the model notes).
 - The tester's TE pin (1 kOhm and 2 pF) stalled the transient after a light step while abstol was
   1e-16 A; TE is therefore the outermost rail, and abstol is 1e-15 A (see the design-failure notes).
 
