@@ -56,10 +56,13 @@ dc_slow           VO and VFB held, VO - VFB from -0.3 to        adaptive element
                   +0.35 V; VS and VB held, VB - VS from
                   -0.2 to +0.2 V, DC                            bias filter
 ac_caps           every node held at its 10 pA level, one       the capacitances of the receptor and of
-                  driven at 1 kHz at a time                     VB and VS
+                  driven at 1 kHz at a time                     VB and VS, plus the drawn core's wiring
+                                                                around receptor 3
 ================  ============================================  ==========================================
 
-The block runs use ngspice's own start-up file. Under signoff's (``ngbehavior=hsa``) every DC point
+The block runs see the receptor's schematic, so ``fit.py`` adds the capacitors that the core's
+netlist in ``$SIGNOFF_NETLIST`` carries on VO, VFB, PD and CTB of receptor 3 (none in a schematic
+run). The block runs use ngspice's own start-up file. Under signoff's (``ngbehavior=hsa``) every DC point
 of the receptor fell back to gmin stepping and took about 3 s, and the operating points agreed
 within 0.02% at tt.
 
@@ -78,8 +81,9 @@ the 32 gains from those of the extracted core, over the transistors' gain.
 Planted fault
 -------------
 
-``tests/faults/cf_halved.patch`` draws Cf at half its area in the schematic and in the layout. On a
-patched copy at tt (``signoff sim`` of the model bench, by hand) the extracted core's gains rose to
+``tests/faults/cf_halved.patch`` takes four of Cf's eight units out of the schematic and the
+layout. When Cf was still one 7 um unit, the fault drew it at half its area, and on a patched copy
+at tt (``signoff sim`` of the model bench, by hand) the extracted core's gains rose to
 0.62 to 0.92 V/e-fold and the model's to 0.61 to 0.91 V/e-fold, with Cf fitted at 57.6 fF instead of
 107.7 fF, so the model's gain moved with the circuit and ``gain_error_pct`` read 6.1%. In
 ``signoff run`` the fault is caught by the row transient_gain.
