@@ -437,8 +437,9 @@ of top plates, all on VFB, and Magic extracts 29.8 fF from VFB to VDD (``signoff
 loop holds VFB, so above the adaptation corner VO moves by about 29.8/108, 0.28 times the VDD ripple.
 A scratch copy with the receptor cells' shield all on VSS read 0.55 fF, with VB's and VS's
 capacitances unchanged to 0.2 fF, because the Ca plates on met3 already hide the VB and VS rails and
-the mirror's gates from met5. Open: the shield follows the architecture's rule, and the ripple bench
-that would measure the effect is not built yet.
+the mirror's gates from met5. Fix: the shield over the receptor cells is on VSS, and VFB now sees
+0.57 fF to VDD (``signoff extract signoff/core.toml core``). The spot of the VDD tie holds an 80th
+Ca unit.
 
 Model off the drawn core after the shield
 -----------------------------------------

@@ -69,73 +69,64 @@ The MIM grid fills the cell above the devices. Every top plate is on VFB.
   through an island of met3 left of the column.
 - Ct sits above Cf on its own plate, which runs out to the CTB pin. A met4 bus above Cf joins the
   top plate of Cf's last unit to Ct and to the first Ca unit.
-- Ca is a block of eight columns and ten rows at 3.34 um pitch from x = 6.25 um on one VSS plate,
-  less the spot in column 7, row 4, which holds the shield's VDD tie. Each top plate has exactly one
+- Ca is a block of eight columns and ten rows at 3.34 um pitch from x = 6.25 um on one VSS plate.
+  Each top plate has exactly one
   met4 link, to the unit it was reached from in a breadth-first walk from the unit that the bus
   reaches, so a unit that loses its link shows up in LVS.
 - Units on one plate are 0.84 um apart (capm.2a). Between plates the units are 1.5 um apart and the
   plates overhang their capm by 0.15 um, which keeps Magic's 1.34 um between a capm and unrelated met3.
-- 79 Ca units are what fit the cell, so 1/beta is (8 + 79 + 1)/8 = 11.0 before parasitics, against
+- 80 Ca units are what fit the cell, so 1/beta is (8 + 80 + 1)/8 = 11.1 before parasitics, against
   12.1 with the former 7 um units. Because every capacitor is made of the same unit, Ct/Cf is 1/8 and
-  Ca/Cf 79/8 at every dw.
+  Ca/Cf 80/8 at every dw.
 
 With the bottom plate on VO, no VO wiring runs beside a VFB plate. Magic extracts 8.18 fF between
 VO and VFB. Eight units of the column drawn and extracted alone carry 6.6 fF between their plates,
 which is the units' own term, so the wiring adds 1.6 fF, 1.6% of Cf. A lone unit carries 0.64 fF,
 so Ct's own term is 4.9% of its 12.5 fF against 6.6% for Cf, and Ct/Cf as extracted is about 1.8%
-below 1/8. VFB sees 120.5 fF to VSS and 29.8 fF to VDD beside Ca (see the shield below).
+below 1/8. Beside Ca, VFB sees 153.2 fF of wiring and shield to VSS and 0.57 fF to VDD.
 
 Light shield
 ------------
 
 The core lies under the light it senses, and at office light a bare junction collects about 25 fA
 per um2, against Mad's 70 fA. Met5 therefore covers the whole core, 35 um wide, with no opening over
-any device. It is tied to VDD over the bias cell and over each receptor's VDD well, and to VSS over
-the rest:
+any device. It is tied to VDD over the bias cell, which holds VB, VS, the filter and Cb, and to VSS
+over the dummy rows and the receptor cells:
 
 ==============  ======  ==================================  =============================================
 Cell            Net     Band (y in the cell, um)            Tie
 ==============  ======  ==================================  =============================================
 Bias cell       VDD     0 to 26.8                           via4 on Cb's VDD strap at the VDD rail
 Dummy row       VSS     0 to 8.0                            via4 on the dummy units' top plates, beside the last one
-Receptor cell   VSS     0 to 8.61 (nfet row, VO well)       through the band above, from the cell below
-Receptor cell   VDD     10.21 to 23.72 (VDD well)           via2 to via4 on the VDD rail, in the Ca spot left out
-Receptor cell   VSS     25.32 to 35.0 (MIM grid)            via3 and via4 on a met3 bridge from the Ca plate to the next cell's plate
+Receptor cell   VSS     0 to 35.0                           via3 and via4 on a met3 bridge from the Ca plate to the next cell's plate
 ==============  ======  ==================================  =============================================
 
-The upper VSS band of one receptor cell and the lower band of the next form one piece, as do the
-dummy rows with the bands beside them. The gaps are 1.6 um (met5.2) and lie where no diffusion, tap
-or well is drawn:
+The receptor bands and the dummy rows form one VSS piece. The only gap is 1.6 um (met5.2), between
+the bias cell and the lower dummy row, in the bias cell's top margin, 1.6 um above its VDD well,
+where no diffusion, tap or well is drawn. The ties' met3 keeps 1.34 um from every capm that is not
+on its own plate.
 
-- between the bias cell and the lower dummy row, in the bias cell's top margin, which is 1.6 um
-  above its VDD well;
-- between the VO well (top at 8.40 um) and the VDD well (bottom at 10.42 um);
-- above the VDD well (top at 23.52 um), under the MIM grid.
+Over the receptor cells the shield stays on VSS although it covers the VDD well with the mirror's
+Mp units. The Ca plate on met3 lies between met5 and the VB rail, the VS rail and the Mp gates, so
+the shield's net does not reach VB there. A first drawing put a VDD band over each VDD well, and it
+only coupled the four rows of Ca top plates above the well (VFB) to VDD, 29.2 fF (see the
+design-failure notes). VB and VS kept their capacitances within 0.2 fF when the band went to VSS.
 
-The layout script stops if the gap between the VO and VDD wells would cross either well. The ties'
-met3 keeps 1.34 um from every capm that is not on its own plate.
-
-Magic extracts these capacitances of receptor 3 and of VB, with the shield and from a scratch copy
-of this drawing without it (``signoff extract signoff/core.toml core``):
+Magic extracts these wiring and shield capacitances of receptor 3 and of VB, from this drawing and
+from a scratch copy without the shield (``signoff extract signoff/core.toml core``):
 
 ==========  ================  ==============  ============================================
-Node        Without (fF)      With (fF)       Change
+Node        Without (fF)      With (fF)       Largest parts with the shield
 ==========  ================  ==============  ============================================
-VO          33.6              34.8            +0.6 to VSS, +0.6 to VDD, VO-VFB 8.18 both
-VFB         95.2              161.7           +37.3 to VSS, +29.2 to VDD
-VB          307.2             309.2           +1.7 to VDD, +0.35 to VSS
+VO          33.6              34.8            16.1 to VSS, 8.18 to VFB, 1.29 to VDD
+VFB         95.2              165.2           153.2 to VSS, 8.18 to VO, 0.57 to VDD
+VB          307.2             309.2           113.6 to VDD, 66.7 to VSS, 33.0 to VC, 28.8 to VS
 ==========  ================  ==============  ============================================
 
-The shield's own share of VB's coupling to nets other than VDD is therefore well under 2.5% of Cb.
-VB as a whole sees 66.7 fF to VSS, 33.0 fF to VC, 28.8 fF to VS and 52.9 fF to the receptors' XP and
-XQ, 14% of Cb, which comes from the rails beside VB and from the Ca plates above it.
-
-Over each receptor's VDD well the shield lies above four rows of top plates, all on VFB, which is
-where VFB's 29.2 fF to VDD comes from. A scratch copy with the receptor cells' shield all on VSS
-read 0.55 fF from VFB to VDD, with VB's and VS's capacitances within 0.2 fF of this drawing, because
-the Ca plates on met3 already hide the VB and VS rails and the mirror's gates from met5 (see the
-design-failure notes). VFB's added capacitance to VSS counts in 1/beta, which is about 11.7 with
-the extracted parasitics.
+The shield adds about 2 fF to VB, well under 2.5% of Cb. VB as a whole sees 195.6 fF to nets other
+than VDD (66.7 fF to VSS, 33.0 fF to VC, 28.8 fF to VS and 52.9 fF to the receptors' XP and XQ),
+14% of Cb, which comes from the rails beside VB and from the Ca plates above it. VFB's added capacitance to VSS counts in
+1/beta, which is about 11.8 with the extracted parasitics.
 
 Bare junction
 -------------

@@ -25,7 +25,7 @@ MAS = (0.42, 8.0)
 MW = (0.42, 1.0)
 MIM_UNIT = 2.5               # Ct, and every unit of Cf and Ca
 CF_UNITS = 8
-CA_UNITS = 79
+CA_UNITS = 80
 
 # BIAS SIZES (spice/bias.sp)
 MB_UNITS = 8                 # one in each receptor cell
@@ -307,19 +307,18 @@ def strip_width(items):
 # RECEPTOR CELL
 RECEPTOR_HEIGHT = 35.0       # pitch
 # Cf is one column of units at the left with Ct above it, each on its own plate; Ca is a block of
-# eight columns and ten rows on the VSS plate, less the spot of the VDD shield tie.
+# eight columns and ten rows on the VSS plate.
 GRID_Y = 1.2
 CF_X = 2.25
 CA_X = CF_X + MIM_UNIT + GROUP_GAP
 CA_COLUMNS, CA_ROWS = 8, 10
-VDD_TIE_SPOT = (7, 4)
 CA_ROOT = (0, 8)             # the Ca unit that the VFB bus reaches
 VSS_TIE_X = CA_X + 3 * MIM_PITCH + MIM_UNIT / 2
 
 
 def ca_spots():
     """Ca spots in link order, breadth first from the root; each unit links to the one it was reached from."""
-    free = {(column, row) for column in range(CA_COLUMNS) for row in range(CA_ROWS)} - {VDD_TIE_SPOT}
+    free = {(column, row) for column in range(CA_COLUMNS) for row in range(CA_ROWS)}
     order, parent = [CA_ROOT], {CA_ROOT: None}
     for here in order:
         column, row = here
@@ -463,7 +462,7 @@ def receptor(library):
     d.via(tap_right, vo_high, LI, MET1)
     d.hwire(MET1, vo_x, tap_right, vo_high, 0.2)
     d.via(vo_x, vo_high, MET1, MET2)
-    vo_well = d.well(tap_left - 0.205, ys[0], tap_right + 0.205, ys[2] + width, "VO")
+    d.well(tap_left - 0.205, ys[0], tap_right + 0.205, ys[2] + width, "VO")
 
     # VDD WELL
     # Bottom to top: Mp strip, XQ bus, Mp strip, XP bus, the cascode and Ml, tap, Mb strip. The three
@@ -581,7 +580,7 @@ def receptor(library):
     vs_cells = mb[MB_POSITION + 1:]
     d.hwire(MET1, vs_cells[0], max(vs_cells[-1], RAILS["VS"][0]), vs_bus, 0.2)
     d.via(RAILS["VS"][0], vs_bus, MET1, MET2)
-    vdd_well = d.well(left_tap - 0.205, lower_y, tap_right, mb_y + MP[0], "VDD")
+    d.well(left_tap - 0.205, lower_y, tap_right, mb_y + MP[0], "VDD")
 
     # MIM GRID
     # Every top plate is on VFB. Cf's plate carries VO, so no VO wiring runs beside a VFB plate, and
@@ -629,18 +628,9 @@ def receptor(library):
         d.via(RAILS["VSS"][0], GRID_Y + row * MIM_PITCH + MIM_UNIT + MIM_GAP / 2, MET2, MET3)
 
     # SHIELD
-    # VSS below the VDD well and above it, VDD over the well; each gap lies over bare substrate.
-    gap_low = (vo_well[1] + vdd_well[0]) / 2
-    gap_high = vdd_well[1] + SHIELD_GAP / 2 + 0.2
-    if vo_well[1] > gap_low - SHIELD_GAP / 2 or vdd_well[0] < gap_low + SHIELD_GAP / 2:
-        raise SystemExit("layout/core.py: the shield gap between the VO and VDD wells would cross a well")
-    d.shield("VSS", 0, gap_low - SHIELD_GAP / 2)
-    d.shield("VDD", gap_low + SHIELD_GAP / 2, gap_high - SHIELD_GAP / 2)
-    d.shield("VSS", gap_high + SHIELD_GAP / 2, RECEPTOR_HEIGHT)
-
-    # VDD tie in the spot left out of Ca, on the VDD rail
-    tie_y = ca_position(*VDD_TIE_SPOT)[1] + MIM_UNIT / 2
-    d.via(RAILS["VDD"][0], tie_y, MET2, MET5)
+    # All on VSS. The Ca plate on met3 lies between met5 and the mirror's VB gates, so a VDD band here
+    # would not reach VB and would only couple the Ca top plates on VFB to VDD.
+    d.shield("VSS", 0, RECEPTOR_HEIGHT)
 
     # VSS tie on a bridge from the Ca plate to the plate of the cell above
     d.rect(MET3, VSS_TIE_X - 0.3, plate_y1 - 0.01, VSS_TIE_X + 0.3, RECEPTOR_HEIGHT + GRID_Y - plate)

@@ -75,8 +75,8 @@ xmw1 VFB VFB VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.122 pd=0.42 ps=1
 
 * CAPACITIVE DIVIDER
 * Ct, Cf and Ca are all drawn from one 2.5 um square MIM unit, so Ct/Cf is 1/8 and 1/beta is
-* (8 + 79 + 1)/8 = 11.0 before parasitics at every dw. Cf's 50 um2 is about 100 fF, against the
-* junction on VFB at ff_hot. 79 Ca units are what fit the 35 um cell with the shield's VDD tie.
+* (8 + 80 + 1)/8 = 11.1 before parasitics at every dw. Cf's 50 um2 is about 100 fF, against the
+* junction on VFB at ff_hot. 80 Ca units are what fit the 35 um cell.
 * Ct gives a 50 mV output step from 0.4 V on TSTEP. Top plate first: every top plate is on VFB,
 * and Cf's bottom plate on VO.
 xcf1 VFB VO sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
@@ -166,6 +166,7 @@ xca76 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xca77 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xca78 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xca79 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xca80 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xct VFB CTB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 .ends receptor

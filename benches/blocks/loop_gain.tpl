@@ -15,7 +15,7 @@ vl LIGHT 0 0.1
 .include core_rig.sp
 
 * beta is Cf over the whole MIM capacitance on VFB
-.csparam beta={8/88}
+.csparam beta={8/89}
 .control
 set num_threads=1
 * Ct of receptor 0 is stepped by 0.4 V at 0.3 s, after the core has settled

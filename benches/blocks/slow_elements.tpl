@@ -33,7 +33,7 @@ vte TE 0 0
 xb VDD 0 FS FB FC TE VNS bias
 
 * Capacitances of the drawn MIMs at this corner
-.csparam cvfb={sw_cap_mim_ca*88*pow(2.5+sw_cap_mim_dw*1e6, 2)+1e-15}
+.csparam cvfb={sw_cap_mim_ca*89*pow(2.5+sw_cap_mim_dw*1e6, 2)+1e-15}
 .csparam cf={sw_cap_mim_ca*8*pow(2.5+sw_cap_mim_dw*1e6, 2)}
 .csparam cvb={sw_cap_mim_ca*pow(22+sw_cap_mim_dw*1e6, 2)+8e-15}
 
