@@ -5,18 +5,20 @@
 
 .param ilo=1e-11
 .param span=1
+.param ratio=0.8
 vdd VDD 0 {vdd}
 
 * LIGHT
-* Receptor k sees ilo (100 nA / ilo)^(span k/7), 20% more from 2 ms to 30 ms.
-vl0 L0 0 pwl(0 {ilo*pow(1e-7/ilo, span*0/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*0/7)*1e9} 2.01m {1.2*ilo*pow(1e-7/ilo, span*0/7)*1e9} 30m {1.2*ilo*pow(1e-7/ilo, span*0/7)*1e9} 30.01m {ilo*pow(1e-7/ilo, span*0/7)*1e9})
-vl1 L1 0 pwl(0 {ilo*pow(1e-7/ilo, span*1/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*1/7)*1e9} 2.01m {1.2*ilo*pow(1e-7/ilo, span*1/7)*1e9} 30m {1.2*ilo*pow(1e-7/ilo, span*1/7)*1e9} 30.01m {ilo*pow(1e-7/ilo, span*1/7)*1e9})
-vl2 L2 0 pwl(0 {ilo*pow(1e-7/ilo, span*2/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*2/7)*1e9} 2.01m {1.2*ilo*pow(1e-7/ilo, span*2/7)*1e9} 30m {1.2*ilo*pow(1e-7/ilo, span*2/7)*1e9} 30.01m {ilo*pow(1e-7/ilo, span*2/7)*1e9})
-vl3 L3 0 pwl(0 {ilo*pow(1e-7/ilo, span*3/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*3/7)*1e9} 2.01m {1.2*ilo*pow(1e-7/ilo, span*3/7)*1e9} 30m {1.2*ilo*pow(1e-7/ilo, span*3/7)*1e9} 30.01m {ilo*pow(1e-7/ilo, span*3/7)*1e9})
-vl4 L4 0 pwl(0 {ilo*pow(1e-7/ilo, span*4/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*4/7)*1e9} 2.01m {1.2*ilo*pow(1e-7/ilo, span*4/7)*1e9} 30m {1.2*ilo*pow(1e-7/ilo, span*4/7)*1e9} 30.01m {ilo*pow(1e-7/ilo, span*4/7)*1e9})
-vl5 L5 0 pwl(0 {ilo*pow(1e-7/ilo, span*5/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*5/7)*1e9} 2.01m {1.2*ilo*pow(1e-7/ilo, span*5/7)*1e9} 30m {1.2*ilo*pow(1e-7/ilo, span*5/7)*1e9} 30.01m {ilo*pow(1e-7/ilo, span*5/7)*1e9})
-vl6 L6 0 pwl(0 {ilo*pow(1e-7/ilo, span*6/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*6/7)*1e9} 2.01m {1.2*ilo*pow(1e-7/ilo, span*6/7)*1e9} 30m {1.2*ilo*pow(1e-7/ilo, span*6/7)*1e9} 30.01m {ilo*pow(1e-7/ilo, span*6/7)*1e9})
-vl7 L7 0 pwl(0 {ilo*pow(1e-7/ilo, span*7/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*7/7)*1e9} 2.01m {1.2*ilo*pow(1e-7/ilo, span*7/7)*1e9} 30m {1.2*ilo*pow(1e-7/ilo, span*7/7)*1e9} 30.01m {ilo*pow(1e-7/ilo, span*7/7)*1e9})
+* Receptor k sees ilo (100 nA / ilo)^(span k/7), scaled by ratio from 2 ms to 40 ms as in the step
+* bench. Every run starts from its own operating point.
+vl0 L0 0 pwl(0 {ilo*pow(1e-7/ilo, span*0/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*0/7)*1e9} 2.01m {ratio*ilo*pow(1e-7/ilo, span*0/7)*1e9} 40m {ratio*ilo*pow(1e-7/ilo, span*0/7)*1e9} 40.01m {ilo*pow(1e-7/ilo, span*0/7)*1e9})
+vl1 L1 0 pwl(0 {ilo*pow(1e-7/ilo, span*1/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*1/7)*1e9} 2.01m {ratio*ilo*pow(1e-7/ilo, span*1/7)*1e9} 40m {ratio*ilo*pow(1e-7/ilo, span*1/7)*1e9} 40.01m {ilo*pow(1e-7/ilo, span*1/7)*1e9})
+vl2 L2 0 pwl(0 {ilo*pow(1e-7/ilo, span*2/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*2/7)*1e9} 2.01m {ratio*ilo*pow(1e-7/ilo, span*2/7)*1e9} 40m {ratio*ilo*pow(1e-7/ilo, span*2/7)*1e9} 40.01m {ilo*pow(1e-7/ilo, span*2/7)*1e9})
+vl3 L3 0 pwl(0 {ilo*pow(1e-7/ilo, span*3/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*3/7)*1e9} 2.01m {ratio*ilo*pow(1e-7/ilo, span*3/7)*1e9} 40m {ratio*ilo*pow(1e-7/ilo, span*3/7)*1e9} 40.01m {ilo*pow(1e-7/ilo, span*3/7)*1e9})
+vl4 L4 0 pwl(0 {ilo*pow(1e-7/ilo, span*4/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*4/7)*1e9} 2.01m {ratio*ilo*pow(1e-7/ilo, span*4/7)*1e9} 40m {ratio*ilo*pow(1e-7/ilo, span*4/7)*1e9} 40.01m {ilo*pow(1e-7/ilo, span*4/7)*1e9})
+vl5 L5 0 pwl(0 {ilo*pow(1e-7/ilo, span*5/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*5/7)*1e9} 2.01m {ratio*ilo*pow(1e-7/ilo, span*5/7)*1e9} 40m {ratio*ilo*pow(1e-7/ilo, span*5/7)*1e9} 40.01m {ilo*pow(1e-7/ilo, span*5/7)*1e9})
+vl6 L6 0 pwl(0 {ilo*pow(1e-7/ilo, span*6/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*6/7)*1e9} 2.01m {ratio*ilo*pow(1e-7/ilo, span*6/7)*1e9} 40m {ratio*ilo*pow(1e-7/ilo, span*6/7)*1e9} 40.01m {ilo*pow(1e-7/ilo, span*6/7)*1e9})
+vl7 L7 0 pwl(0 {ilo*pow(1e-7/ilo, span*7/7)*1e9} 2m {ilo*pow(1e-7/ilo, span*7/7)*1e9} 2.01m {ratio*ilo*pow(1e-7/ilo, span*7/7)*1e9} 40m {ratio*ilo*pow(1e-7/ilo, span*7/7)*1e9} 40.01m {ilo*pow(1e-7/ilo, span*7/7)*1e9})
 
 * PHOTODIODES AND NEXT STAGE
 xpd0 PD0 0 L0 photodiode
@@ -41,11 +43,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 @OSDI@
-tran 10u 36m 0 100u
-wrdata @NAME@_mixed.dat v(vo0) v(vo1) v(vo2) v(vo3) v(vo4) v(vo5) v(vo6) v(vo7)
-alterparam span=0
+tran 10u 54m 0 100u
+wrdata @NAME@_mixed_fall.dat v(vo0) v(vo1) v(vo2) v(vo3) v(vo4) v(vo5) v(vo6) v(vo7)
+alterparam ratio=1.2
 reset
-tran 10u 36m 0 100u
-wrdata @NAME@_uniform.dat v(vo0) v(vo1) v(vo2) v(vo3) v(vo4) v(vo5) v(vo6) v(vo7)
+tran 10u 54m 0 100u
+wrdata @NAME@_mixed_rise.dat v(vo0) v(vo1) v(vo2) v(vo3) v(vo4) v(vo5) v(vo6) v(vo7)
+alterparam span=0
+alterparam ratio=0.8
+reset
+tran 10u 54m 0 100u
+wrdata @NAME@_uniform_fall.dat v(vo0) v(vo1) v(vo2) v(vo3) v(vo4) v(vo5) v(vo6) v(vo7)
+alterparam ratio=1.2
+reset
+tran 10u 54m 0 100u
+wrdata @NAME@_uniform_rise.dat v(vo0) v(vo1) v(vo2) v(vo3) v(vo4) v(vo5) v(vo6) v(vo7)
 .endc
 .end

@@ -17,9 +17,11 @@ from step_figures import MeasureError, read_waves, step_gain  # noqa: E402
 BLOCKS = ROOT / "model" / "blocks"
 OSDI = ROOT / "build" / "model" / "receptor.osdi"
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
-STEPS = [(2e-3, 1.2), (30e-3, 1 / 1.2)]
+# The step bench's steps, each pair from its own operating point
+STEPS = {"fall": [(2e-3, 0.8), (40e-3, 1.25)], "rise": [(2e-3, 1.2), (40e-3, 1 / 1.2)]}
 SCENES = ["mixed", "uniform"]
 LIGHT_ROW = 4                       # 10 pA in dc_light's sweep, 1 pA x 10^(row/4)
+OTHERS = 7                          # receptors that a sink on VS stands for in the block runs
 
 
 class FitError(MeasureError):
@@ -182,6 +184,21 @@ def amplifier_gain(vpd, vo, level):
     return -float((np.interp(high, vpd, vo) - np.interp(low, vpd, vo)) / (high - low))
 
 
+def fit_headroom(vsd, current):
+    """The load's fall below VDD: I0 (1 - exp(-Vsd/vsat_p)), fitted in log over the sweep."""
+    order = np.argsort(vsd)
+    inside = vsd[order] > 1e-3
+    vsd, current = vsd[order][inside], current[order][inside]
+    if vsd.size < 10 or np.any(current <= 0) or current[-1] <= current[0]:
+        raise FitError("the load sweep holds no current that rises with the headroom below VDD")
+
+    def residual(x):
+        model = math.exp(x[0]) * -np.expm1(-vsd / math.exp(x[1]))
+        return np.log(model) - np.log(current)
+    x, error = least_squares(residual, [math.log(float(current[-1])), math.log(0.05)])
+    return {"vsat_p": math.exp(x[1])}, error
+
+
 def adaptive_current(p, v, ut):
     """Current from VO into VFB for v = VO - VFB."""
     ispec, vp, iw, vw, ij = p
@@ -241,7 +258,7 @@ def fit_filter(v, current, ut):
 
 # STEP GAINS
 
-def step_gains(time, outputs, steps=STEPS):
+def step_gains(time, outputs, steps):
     """Transient gain in V/e-fold of every output at each step, as the step bench takes it."""
     return np.array([[step_gain(time, column, when, ratio)[0] for column in outputs.T] for when, ratio in steps])
 
@@ -286,7 +303,8 @@ def fill(template, values):
 
 
 def block_runs(folder, header, netlist, ut):
-    common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+    common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "OTHERS": OTHERS,
+              "SINK": f"{OTHERS * 1e-12 * 10 ** (LIGHT_ROW / 4):.6g}"}
     parameters, errors = {}, {}
 
     # OPERATING POINTS AGAINST LIGHT
@@ -308,6 +326,13 @@ def block_runs(folder, header, netlist, ut):
     sweep = read_table(folder / "dc_gain.dat", 3)
     parameters["gain"] = amplifier_gain(sweep[:, 0], sweep[:, 1], point["VO"])
     found, errors["amplifier"] = fit_amplifier(vpd, vo, load, parameters["gain"], ut)
+    parameters.update(found)
+
+    # LOAD HEADROOM
+    values = dict(common, VB=point["VB"], VPD=point["VPD"], VO=point["VO"], VO_TO=vdd)
+    run_deck(folder, "dc_load", fill((BLOCKS / "dc_load.sp").read_text(), values))
+    load_sweep = read_table(folder / "dc_load.dat", 2)
+    found, errors["headroom"] = fit_headroom(vdd - load_sweep[:, 0], load_sweep[:, 1])
     parameters.update(found)
 
     # SLOW ELEMENTS
@@ -343,8 +368,8 @@ def block_runs(folder, header, netlist, ut):
     return parameters, errors, point
 
 
-RECEPTOR_KEYS = ["ispec_fb", "kappa_fb", "dkappa_fb", "vt_fb", "is_n", "n_n", "gain", "k", "ispec_b", "n_b", "vt_b",
-                 "iclamp", "m_clamp", "ispec_ad", "vp_ad", "iw", "vw", "ij", "cf", "cfb", "ct", "cpf", "cm",
+RECEPTOR_KEYS = ["ispec_fb", "kappa_fb", "dkappa_fb", "vt_fb", "is_n", "n_n", "gain", "vsat_p", "k", "ispec_b", "n_b",
+                 "vt_b", "iclamp", "m_clamp", "ispec_ad", "vp_ad", "iw", "vw", "ij", "cf", "cfb", "ct", "cpf", "cm",
                  "cpd", "cvo", "cvb"]
 BIAS_KEYS = ["ispec_b", "n_b", "vt_b", "ifloor", "ispec_f", "vp_f", "ij_f", "cb", "cs"]
 
@@ -409,7 +434,8 @@ def main():
         gains = {}
         for name in ("transistors", "model"):
             gains[name] = np.concatenate([
-                step_gains(*split(read_table(folder / f"{name}_{scene}.dat", 9))).ravel() for scene in SCENES])
+                step_gains(*split(read_table(folder / f"{name}_{scene}_{sense}.dat", 9)), steps).ravel()
+                for scene in SCENES for sense, steps in STEPS.items()])
         error_pct = worst_error_pct(gains["model"], gains["transistors"])
     except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"fit.py: {error}", file=sys.stderr)

@@ -21,7 +21,7 @@ module sulith_receptor(vdd, vss, pd, vo, vs, vb, ctb);
     parameter real is_n = 1e-18 from (0:inf);
     parameter real n_n = 1.4 from [1:inf);
     parameter real gain = 500 from (0:inf);          // dVO/dVPD at a fixed load current
-    parameter real vsat_p = 0.05 from (0:inf);       // load headroom below VDD, not fitted
+    parameter real vsat_p = 0.05 from (0:inf);       // load headroom below VDD
 
     // MIRROR AND CLAMP
     parameter real k = 1.25 from (0:inf);            // Mp over Mb

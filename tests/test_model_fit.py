@@ -129,37 +129,67 @@ def test_filter_fit_recovers_its_curve():
     assert np.all(current[v < -0.05] < 0) and np.all(current[v > 0.01] > 0)
 
 
+def test_headroom_fit_recovers_vsat():
+    vsd = np.linspace(0, 1.1, 1101)
+    current = 1.3e-9 * -np.expm1(-vsd / 0.04)
+    found, error = fit.fit_headroom(vsd, current)
+    assert error < 1e-3
+    assert found["vsat_p"] == pytest.approx(0.04, rel=0.01)
+    reversed_found, _ = fit.fit_headroom(vsd[::-1], current[::-1])
+    assert reversed_found["vsat_p"] == pytest.approx(0.04, rel=0.01)
+
+
+def test_headroom_fit_refuses_a_dead_load():
+    vsd = np.linspace(0, 1.1, 111)
+    with pytest.raises(fit.FitError):
+        fit.fit_headroom(vsd, np.full_like(vsd, 1e-9))
+    with pytest.raises(fit.FitError):
+        fit.fit_headroom(vsd, -1e-9 * -np.expm1(-vsd / 0.04))
+
+
 # STEP GAINS
 
-def step_wave(rise, fall):
-    time = np.linspace(0, 40e-3, 4001)
-    output = np.where(time > 2e-3, 0.7 + rise, 0.7)
-    output = np.where(time > 30e-3, 0.7 + rise - fall, output)
+def step_wave(first, second, at=(2e-3, 40e-3)):
+    time = np.linspace(0, 54e-3, 5401)
+    output = np.where(time > at[0], 0.7 + first, 0.7)
+    output = np.where(time > at[1], 0.7 + first + second, output)
     return time, np.column_stack([output, 0.7 + 2 * (output - 0.7)])
 
 
 def test_step_gains_known_answer():
     rise = 0.4 * math.log(1.2)
-    time, outputs = step_wave(rise, rise)
-    gains = fit.step_gains(time, outputs)
+    time, outputs = step_wave(rise, -rise)
+    gains = fit.step_gains(time, outputs, fit.STEPS["rise"])
     assert gains[0] == pytest.approx([0.4, 0.8], rel=1e-6)
     assert gains[1] == pytest.approx([0.4, 0.8], rel=1e-6)
 
 
+def test_falling_first_gain_is_positive_per_efold():
+    fall = 0.3 * math.log(0.8)
+    time, outputs = step_wave(fall, -fall)
+    gains = fit.step_gains(time, outputs, fit.STEPS["fall"])
+    assert fall < 0
+    assert gains[0] == pytest.approx([0.3, 0.6], rel=1e-6)
+    assert gains[1] == pytest.approx([0.3, 0.6], rel=1e-6)
+
+
 def test_step_gain_of_a_wrong_sign_is_negative():
-    time, outputs = step_wave(-0.05, -0.05)
-    assert np.all(fit.step_gains(time, outputs) < 0)
+    time, outputs = step_wave(-0.05, 0.05)
+    assert np.all(fit.step_gains(time, outputs, fit.STEPS["rise"]) < 0)
+    time, outputs = step_wave(0.05, -0.05)
+    assert np.all(fit.step_gains(time, outputs, fit.STEPS["fall"]) < 0)
 
 
 def test_step_gain_is_the_step_benchs():
-    time, outputs = step_wave(0.05, 0.05)
-    assert fit.step_gains(time, outputs)[0, 0] == pytest.approx(fit.step_gain(time, outputs[:, 0], 2e-3, 1.2)[0])
+    time, outputs = step_wave(-0.05, 0.05)
+    assert fit.step_gains(time, outputs, fit.STEPS["fall"])[0, 0] == pytest.approx(
+        fit.step_gain(time, outputs[:, 0], 2e-3, 0.8)[0])
 
 
 def test_step_outside_the_run_fails():
-    time, outputs = step_wave(0.05, 0.05)
+    time, outputs = step_wave(0.05, -0.05)
     with pytest.raises(fit.MeasureError):
-        fit.step_gains(time[:2000], outputs[:2000])
+        fit.step_gains(time[:4000], outputs[:4000], fit.STEPS["rise"])
 
 
 def test_worst_error_in_both_orders():

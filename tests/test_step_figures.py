@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -107,6 +108,56 @@ def test_command_prints_each_column(tmp_path):
     gains = [float(line.split("=")[1]) for line in done.stdout.split("\n") if line.startswith("gain_v_per_efold")]
     assert len(gains) == 2
     assert gains[0] == pytest.approx(2 * gains[1], rel=0.01)
+
+
+def test_falling_first_step_reads_its_gain_per_efold():
+    # 0.3 V/e-fold down at 2 ms by a ratio of 0.8, then back up by 1.25 at 40 ms
+    time = np.linspace(0, 54e-3, 54001)
+    fall = 0.3 * math.log(0.8)
+    signal = 0.7 + np.where(time > 2e-3, fall, 0.0) - np.where(time > 40e-3, fall, 0.0)
+    signal = signal + 1e-3 * np.exp(-time / 30e-3)
+    first, _, _ = step_figures.step_figures(time, signal, 2e-3, 0.8)
+    back, _, _ = step_figures.step_figures(time, signal, 40e-3, 1.25)
+    assert fall < 0
+    assert first == pytest.approx(0.3, rel=0.02)
+    assert back == pytest.approx(0.3, rel=0.02)
+
+
+def test_falling_step_read_as_a_rise_is_refused():
+    time, signal = synthetic(0.3 * math.log(1.25), zeta=0.7, ratio=0.8)
+    with pytest.raises(step_figures.MeasureError):
+        step_figures.step_figures(time, signal, 2e-3, 1.25)
+
+
+def runs_command(tmp_path, *runs):
+    return subprocess.run([sys.executable, str(TOOL)] + [word for run in runs for word in ("--run", run)],
+                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+
+
+def test_runs_print_every_file_in_order(tmp_path):
+    time, down = synthetic(0.3 * math.log(1.25), zeta=0.7, ratio=0.8)
+    _, up = synthetic(0.4 * math.log(1.2), zeta=0.7, ratio=1.2)
+    write_wave(tmp_path / "fall.dat", time, down)
+    write_wave(tmp_path / "rise.dat", time, up)
+    for order in (("fall.dat@2e-3:0.8", "rise.dat@2e-3:1.2"), ("rise.dat@2e-3:1.2", "fall.dat@2e-3:0.8")):
+        done = runs_command(tmp_path, *order)
+        assert done.returncode == 0, done.stderr
+        gains = [float(line.split("=")[1]) for line in done.stdout.split("\n") if line.startswith("gain_v_per_efold")]
+        assert len(gains) == 2
+        expected = {"fall.dat@2e-3:0.8": 0.3 * math.log(1.25) / math.log(1.25),
+                    "rise.dat@2e-3:1.2": 0.4}
+        scale = float(second_order(np.array([5e-3]), 0.7, 1000.0)[0]) * math.exp(-5 / 50)
+        assert gains == pytest.approx([expected[run] * scale for run in order], rel=0.01)
+
+
+def test_runs_with_one_missing_or_garbled_file_print_nothing(tmp_path):
+    time, up = synthetic(0.07, zeta=0.7)
+    write_wave(tmp_path / "rise.dat", time, up)
+    (tmp_path / "garbled.dat").write_text((CASES / "garbled_steps.dat").read_text())
+    for bad in ("none.dat@2e-3:0.8", "garbled.dat@2e-3:0.8", "rise.dat", "@2e-3:1.2"):
+        done = runs_command(tmp_path, "rise.dat@2e-3:1.2", bad)
+        assert done.returncode != 0
+        assert "gain_v_per_efold" not in done.stdout
 
 
 def test_missing_file_fails(tmp_path):

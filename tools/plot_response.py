@@ -32,7 +32,7 @@ def main(argv=None):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for folder in folders:
         try:
-            names, data = read_waves(folder / "steps.dat")
+            names, data = read_waves(folder / "all_rise.dat")
         except MeasureError as error:
             print(f"plot_response: {error}", file=sys.stderr)
             return 1

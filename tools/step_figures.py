@@ -108,28 +108,53 @@ def parse_steps(text):
     return steps
 
 
+def parse_run(text, folder):
+    """A wave file in folder and its light steps, from FILE@TIME:RATIO,..."""
+    name, separator, steps = text.partition("@")
+    if not separator or not name:
+        raise MeasureError(f"run {text!r} is not FILE@TIME:RATIO,...")
+    return Path(folder) / name, parse_steps(steps)
+
+
+def run_figures(wave, steps, columns):
+    """Lines of figures for every step in the wave file, step by step, column by column."""
+    names, data = read_waves(wave)
+    wanted = columns or names[1:]
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise MeasureError(f"{wave}: no column {', '.join(missing)}")
+    lines = []
+    for at, ratio in steps:
+        for name in wanted:
+            gain, overshoot, ripple = step_figures(data[:, 0], data[:, names.index(name)], at, ratio)
+            lines += [f"gain_v_per_efold = {gain:.6g}", f"overshoot_pct = {overshoot:.6g}", f"ripple_mv = {ripple:.6g}"]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("wave", help="wrdata file; default $SIGNOFF_DIR/steps.dat", nargs="?")
-    parser.add_argument("--steps", required=True, help="TIME:RATIO,... light steps, applied to the columns named")
+    parser.add_argument("wave", help="wrdata file for --steps; default $SIGNOFF_DIR/steps.dat", nargs="?")
+    parser.add_argument("--steps", help="TIME:RATIO,... light steps in the wave file")
+    parser.add_argument("--run", action="append", default=[],
+                        help="FILE@TIME:RATIO,... a wave file in $SIGNOFF_DIR and its steps; may be repeated")
     parser.add_argument("--columns", default="", help="vectors to measure, e.g. v(vo0),v(vo1); default all but time")
     args = parser.parse_args(argv)
-    wave = args.wave or Path(os.environ.get("SIGNOFF_DIR", ".")) / "steps.dat"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    columns = [name for name in args.columns.split(",") if name]
     try:
-        names, data = read_waves(wave)
-        wanted = [name for name in args.columns.split(",") if name] or names[1:]
-        missing = [name for name in wanted if name not in names]
-        if missing:
-            raise MeasureError(f"{wave}: no column {', '.join(missing)}")
-        for at, ratio in parse_steps(args.steps):
-            for name in wanted:
-                gain, overshoot, ripple = step_figures(data[:, 0], data[:, names.index(name)], at, ratio)
-                print(f"gain_v_per_efold = {gain:.6g}")
-                print(f"overshoot_pct = {overshoot:.6g}")
-                print(f"ripple_mv = {ripple:.6g}")
+        if bool(args.steps) == bool(args.run) or (args.wave and args.run):
+            raise MeasureError("give either --steps with one wave file or --run")
+        if args.steps:
+            runs = [(Path(args.wave) if args.wave else folder / "steps.dat", parse_steps(args.steps))]
+        else:
+            runs = [parse_run(text, folder) for text in args.run]
+        lines = [line for wave, steps in runs for line in run_figures(wave, steps, columns)]
     except MeasureError as error:
         print(f"step_figures: {error}", file=sys.stderr)
         return 1
+
+    # Nothing is printed unless every run was read
+    print("\n".join(lines))
     return 0
 
 

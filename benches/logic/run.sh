@@ -41,7 +41,13 @@ run() {
         { cat "$WORK/$top.log" >&2; fail "vvp failed on $top"; }
     grep -v '^\(VCD info\|.*\$finish called\)' "$WORK/$top.log" || true
     grep -Eq "^$figure = [0-9]+\$" "$WORK/$top.log" || fail "$top printed no $figure"
+    count=$(sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p" "$WORK/$top.log")
+    test "$count" -eq 0 || found="$found${found:+, }$top counted $count $figure"
 }
 
+found=""
 run test_ctrl_tb failures
 run test_ctrl_reset_tb unknown_outputs
+
+# Both benches run and print their figures before a failure count sets the exit status
+test -z "$found" || fail "$found"

@@ -16,6 +16,22 @@ module test_ctrl_tb;
     test_ctrl rtl (.TE(TE), .SEL(SEL), .EN(en_rtl));
     test_ctrl_gates gates (.TE(TE), .SEL(SEL), .EN(en_gates));
 
+    // DECODE PROBES
+    // A copy of each view with its flops forced shows what the decode drives while the flops of
+    // one edge settle in any order.
+    localparam int FLOPS = 3;
+    logic [FLOPS-1:0] probe_state;
+    logic [7:0] probe_rtl;
+    logic [7:0] probe_gates;
+
+    test_ctrl rtl_probe (.TE(1'b1), .SEL(1'b0), .EN(probe_rtl));
+    test_ctrl_gates gates_probe (.TE(1'b1), .SEL(1'b0), .EN(probe_gates));
+
+    initial begin
+        force rtl_probe.count = probe_state;
+        force gates_probe.count = probe_state;
+    end
+
     // REFERENCE MODEL
     // A plain binary index of the selected receptor, updated by the drivers below.
     int index;
@@ -59,13 +75,104 @@ module test_ctrl_tb;
         end
     endtask
 
+    // EDGE CHECKS
+    // From each SEL edge to its check, every EN bit that goes high is collected and the flops are
+    // compared with their state before the edge. Each counted edge must change exactly one flop, an
+    // uncounted one none, and only the old and the new receptor may see EN high.
+    logic [FLOPS-1:0] before_rtl;
+    logic [FLOPS-1:0] before_gates;
+    logic [7:0] seen_rtl;
+    logic [7:0] seen_gates;
+    bit moved_rtl [1 << FLOPS][1 << FLOPS];
+    bit moved_gates [1 << FLOPS][1 << FLOPS];
+    int edge_failures;
+
+    always @(en_rtl) seen_rtl |= en_rtl;
+    always @(en_gates) seen_gates |= en_gates;
+
+    task automatic edge_begin();
+        before_rtl = rtl.count;
+        before_gates = gates.count;
+        seen_rtl = en_rtl;
+        seen_gates = en_gates;
+    endtask
+
+    task automatic edge_view(string view, logic [FLOPS-1:0] start, logic [FLOPS-1:0] finish, logic [7:0] seen,
+                             int flips, logic [7:0] allowed, string where);
+        checks++;
+        if ($isunknown(finish) || $countones(start ^ finish) != flips || (seen & ~allowed) != 0) begin
+            failures++;
+            edge_failures++;
+            if (view == "rtl") failures_rtl++;
+            else failures_gates++;
+            if (failures <= REPORT_LIMIT)
+                $display("edge at %0t, %s, %s: flops %b to %b, %0d expected to change, EN seen %b, allowed %b",
+                         $time, where, view, start, finish, flips, seen, allowed);
+        end
+    endtask
+
+    task automatic edge_check(int old, bit counted, string where);
+        logic [7:0] allowed;
+        if (!model_known) return;
+        allowed = TE === 1'b1 ? (8'b1 << old) | expected() : 8'b0;
+        edge_view("rtl", before_rtl, rtl.count, seen_rtl, counted, allowed, where);
+        edge_view("gates", before_gates, gates.count, seen_gates, counted, allowed, where);
+        if (counted && !$isunknown({before_rtl, rtl.count, before_gates, gates.count})) begin
+            moved_rtl[before_rtl][rtl.count] = 1;
+            moved_gates[before_gates][gates.count] = 1;
+        end
+    endtask
+
+    // Every state between the two ends of a counted edge, with the probe's decode of both ends
+    task automatic intermediate_view(string view, int from, int to);
+        logic [FLOPS-1:0] changed;
+        logic [7:0] ends;
+        logic [7:0] decoded;
+        changed = FLOPS'(from ^ to);
+        probe_state = FLOPS'(from);
+        #1 ends = view == "rtl" ? probe_rtl : probe_gates;
+        probe_state = FLOPS'(to);
+        #1 ends |= view == "rtl" ? probe_rtl : probe_gates;
+        for (int part = 1; part < (1 << FLOPS); part++) begin
+            if ((FLOPS'(part) & ~changed) != 0 || FLOPS'(part) == changed) continue;
+            probe_state = FLOPS'(from) ^ FLOPS'(part);
+            #1 decoded = view == "rtl" ? probe_rtl : probe_gates;
+            checks++;
+            if ((decoded & ~ends) != 0) begin
+                failures++;
+                edge_failures++;
+                if (view == "rtl") failures_rtl++;
+                else failures_gates++;
+                if (failures <= REPORT_LIMIT)
+                    $display("flops %b to %b, %s: passing %b drives EN %b beyond %b", FLOPS'(from), FLOPS'(to),
+                             view, probe_state, decoded, ends);
+            end
+        end
+    endtask
+
+    task automatic intermediate_check();
+        for (int from = 0; from < (1 << FLOPS); from++)
+            for (int to = 0; to < (1 << FLOPS); to++) begin
+                if (moved_rtl[from][to]) intermediate_view("rtl", from, to);
+                if (moved_gates[from][to]) intermediate_view("gates", from, to);
+            end
+    endtask
+
     // DRIVERS
     task automatic sel_pulse(int high, int low, string where);
+        int old;
+        bit counted;
+        old = index;
+        counted = TE === 1'b1;
+        edge_begin();
         SEL = 1'b1;
-        if (TE === 1'b1) index = (index + 1) % 8;
+        if (counted) index = (index + 1) % 8;
         #SETTLE check({where, ", SEL high"});
-        #(high - SETTLE) SEL = 1'b0;
+        edge_check(old, counted, {where, ", SEL rise"});
+        #(high - SETTLE) edge_begin();
+        SEL = 1'b0;
         #SETTLE check({where, ", SEL low"});
+        edge_check(index, 0, {where, ", SEL fall"});
         #(low - SETTLE);
     endtask
 
@@ -85,13 +192,21 @@ module test_ctrl_tb;
 
     // SEL rises before TE falls and falls after TE rises, so neither edge counts
     task automatic reset_under_sel_high(int high, int low, string where);
+        int old;
+        bit counted;
+        old = index;
+        counted = TE === 1'b1;
+        edge_begin();
         SEL = 1'b1;
-        if (TE === 1'b1) index = (index + 1) % 8;
+        if (counted) index = (index + 1) % 8;
         #SETTLE check({where, ", SEL high"});
+        edge_check(old, counted, {where, ", SEL rise"});
         #(high - SETTLE) te_fall(where);
         #low te_rise(where);
+        edge_begin();
         SEL = 1'b0;
         #SETTLE check({where, ", SEL released"});
+        edge_check(index, 0, {where, ", SEL released"});
         #(HALF_MIN - SETTLE);
     endtask
 
@@ -158,8 +273,11 @@ module test_ctrl_tb;
             end
         end
 
+        intermediate_check();
+
         // SUMMARY
-        $display("rtl: %0d failures, gates: %0d failures, %0d checks in %0t", failures_rtl, failures_gates, checks, $time);
+        $display("rtl: %0d failures, gates: %0d failures, %0d of them on SEL edges, %0d checks in %0t",
+                 failures_rtl, failures_gates, edge_failures, checks, $time);
         if (checks == 0) $fatal(1, "no checks ran");
         $display("failures = %0d", failures);
         $finish;

@@ -8,7 +8,8 @@ xref VDD 0 VNS slowbias
 
 * RECEPTOR WITH EVERY NODE HELD
 xb VDD 0 VS VBX VC TE VNS bias
-bsink VS 0 i=80e-12
+* the other seven receptors at 10 pA
+bsink VS 0 i=@SINK@
 vvo VO 0 dc @VO@ ac 0
 vfb xr.vfb 0 dc @VO@ ac 0
 vpd PD 0 dc @VPD@ ac 0

@@ -6,7 +6,8 @@ vdd VDD 0 {vdd}
 vte TE 0 0
 xref VDD 0 VNS slowbias
 xb VDD 0 VS VBX VC TE VNS bias
-bsink VS 0 i=70e-12
+* the other seven receptors at 10 pA
+bsink VS 0 i=@SINK@
 
 * RECEPTOR UNDER TEST
 * VB is held at its level in the uniform 10 pA scene, so the load current stays put.

@@ -21,7 +21,7 @@ cvo VO 0 10f
 * 1 pA x 10^v(x) in every receptor
 vx X 0 0
 bl L 0 v=1e-3*pow(10, v(x))
-bsink VS 0 i=7e-12*pow(10, v(x))
+bsink VS 0 i=@OTHERS@e-12*pow(10, v(x))
 
 .control
 set num_threads=1

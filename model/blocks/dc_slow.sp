@@ -10,7 +10,8 @@ xref VDD 0 VNS slowbias
 * ADAPTIVE ELEMENT
 * VO at its 10 pA level and VFB held through the receptor's inner node
 xb VDD 0 VS VB VC TE VNS bias
-bsink VS 0 i=70e-12
+* the other seven receptors at 10 pA
+bsink VS 0 i=@SINK@
 vvo VO 0 @VO@
 xr VDD 0 PD VO VS VB VC CTB VNS receptor
 vfb xr.vfb 0 @VO@
