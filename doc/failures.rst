@@ -410,3 +410,50 @@ not cover. Fix: ``model/fit.py`` and ``model/staircase.py`` call ``step_gain`` a
 ``tools/step_figures.py``. model_gain moved from 3.80 to 3.77% at tt and from 4.61 to 4.56% at ff_hot
 (``signoff run signoff/sulith.toml``), and the staircase's run needed a 50 us step limit so that the
 0.5 ms before each edge holds enough points.
+
+Overshoot of 43% on a falling-first step at ff_hot
+--------------------------------------------------
+The step bench first stepped the light down only after a rise, when VO still sat tens of mV above
+its adapted level. With a 20% fall from the adapted level added (all eight receptors and receptor 0
+alone, each from its own operating point), the overshoot row reads 43.4% at ff_hot and 100 nA against
+its limit of 25%, and 16.9% at tt and 16.8% at ss_cold (step bench at each corner, extracted core).
+The transient gain of that step is the lowest of the row, 0.2503 V/e-fold at ff_hot and 10 pA,
+0.2965 at tt and 0.2668 at ss_cold.
+
+There is no ringing. At ff_hot and 100 nA VO falls 121 mV within 50 us and then recovers without
+a turn: VO - VFB is -111 mV at 0.05 ms, -92 mV at 1 ms, -55 mV at 5 ms and -31 mV at 12 ms, with
+VB and PD within 0.5 mV and VS 17 mV higher as the column current fell (probe of the step bench's
+deck). The adaptive element opens
+exponentially as VO falls below VFB, and the VFB junction in the well on VO is forward-biased, so
+the output recovers fastest when the excursion is largest. The overshoot is read against the
+exponential that fits the 5 to 12 ms window, and that envelope, extrapolated back to the step,
+reads about 80 mV where the output reached 111 mV. The cause is the one recorded under "Adaptation four
+times faster on falling steps". Open: no change of the circuit was made here.
+
+Model missed the falling-first step
+-----------------------------------
+With the falling-first step in the model bench, model_gain read 9.05% at tt, 10.24% at ss_cold and
+8.16% at ff_hot (model bench at each corner). At tt the model's gain was 6 to 9% low on that step
+and within 4% on the others. A probe of the extracted core at tt and 10 pA showed the pair's Vsg (VO - GAD) 11 mV
+below its DC level 1 ms after the step, while the model held the pair's gate at a fixed Vsg below
+VO, so the model's pair opened faster. GAD follows VO through its 55 fF of gate over the well on VO,
+and the rest of its charge must come from the replica against its 1.2 pA sink. The schematic block
+runs also carry none of the extracted wiring, which puts 7 fF of the 12 fF on GAD to VSS and other
+quiet nets and adds 7.2 fF to Cf and 71 fF to VFB. Fix: GAD is a node of the model, with the replica and its sink fitted
+from a new block run (dc_replica) and its capacitances from ac_caps, and the extracted core's mean
+wiring is added to every capacitance. GAD alone brought model_gain to 7.78, 9.70 and 7.59%, and
+with the wiring it reads 4.65, 6.36 and 2.72% at tt, ss_cold and ff_hot.
+
+Logic bench passed a binary counter
+-----------------------------------
+The self-checking bench compared EN with a binary model of the selected index after each input
+edge had settled. A binary counter with the same one-hot decode gives the same settled EN at every
+check, so the bench passed it, although its edges from 1 to 2, 3 to 4, 5 to 6 and 7 to 0 change two
+or three flops at once and the decode can raise a third receptor's EN while they settle. The
+property the Gray count is there for was never observed. run.sh also exited 0 when the bench
+counted failures, because it only checked that a count was printed. Fix: the bench reads the counter's flops in both
+views (the register is named count in the RTL and keeps that name in the netlist), requires exactly
+one flop change on each counted SEL edge and none on the others, collects every EN bit raised
+between an edge and its check, and after the sequence drives probe copies of both views through the
+intermediate states of every transition seen. Against tests/faults/binary_counter.patch it counts
+4022 failures (2011 in each view), and run.sh exits 1 when either count is not zero.

@@ -20,10 +20,18 @@ UT is kT/q at the simulation temperature. Voltages are taken from VSS, or from V
   dVO/dVPD at a fixed load current, so it sets Mn's drain conductance.
 - The load Mp copies the column current through VB. Before the clamp it is
   ``k ispec_b F((VDD - VB - vt_b)/(n_b UT))``, the same law as the diode Mb, and the clamp limits it
-  softly to ``iclamp`` with the exponent ``m_clamp``.
-- The adaptive element carries ``ispec_ad (F(vp_ad/UT) - F((vp_ad - V)/UT))`` for V = VO - VFB.
-  Its gates and well follow VO, so it saturates with VO above VFB and opens below it, which is the
-  sinh-like conductance of the pair. The weak diode adds ``iw exp(V/vw)(1 - exp(-V/UT))`` and the
+  softly to ``iclamp`` with the exponent ``m_clamp``. It falls off as
+  ``1 - exp(-(VDD - VO)/vsat_p)`` when VO comes within a few tens of mV of VDD.
+- The adaptive element carries ``ispec_ad (F(vp/UT) - F((vp - V)/UT))`` for V = VO - VFB, with
+  ``vp = vp_ad + (VO - GAD - vsg_ad)/n_ad``. Its well follows VO and its gates follow VO through the
+  replica, so it saturates with VO above VFB and opens below it, which is the sinh-like conductance
+  of the pair.
+- The gate node GAD is a node of the model. The replica sources
+  ``isink_ad exp((VO - GAD - vsg_ad)/(n_ad UT))`` into it and the sink on the pA reference takes
+  ``isink_ad`` out, with ``cgv`` to VO, ``cgf`` to VFB and ``cgs`` to VSS. On a falling step GAD
+  follows VO only as fast as the replica outruns its 1 pA sink, so the pair's Vsg drops by about
+  10 mV for a few ms (extracted core, tt, 10 pA) and the pair opens more slowly than its DC curve
+  says. The weak diode adds ``iw exp(V/vw)(1 - exp(-V/UT))`` and the
   VFB junctions in the well on VO add ``-ij (exp(-V/UT) - 1)``.
 - Cf, Ca and Ct form the divider, with every parasitic capacitance of the receptor lumped onto the
   five nodes.
@@ -52,12 +60,28 @@ dc_light          one receptor on the bias, uniform light       Mfb (fitted on V
                                                                 Mn (with A)
 dc_gain           PD held within 4 mV of its 10 pA level, VB    A
                   held, DC
+dc_load           VB, PD and VFB held at their 10 pA levels,    vsat_p
+                  VO driven up to VDD, load read in the
+                  receptor's supply, DC
 dc_slow           VO and VFB held, VO - VFB from -0.3 to        adaptive element
                   +0.35 V; VS and VB held, VB - VS from
                   -0.2 to +0.2 V, DC                            bias filter
-ac_caps           every node held at its 10 pA level, one       the capacitances of the receptor and of
-                  driven at 1 kHz at a time                     VB and VS
+dc_replica        VO and VFB held, GAD driven 60 mV either      isink_ad, n_ad, vsg_ad
+                  side of its 10 pA level, DC
+ac_caps           every node held at its 10 pA level, GAD       the capacitances of the receptor, of GAD
+                  included, one driven at 1 kHz at a time       and of VB and VS
 ================  ============================================  ==========================================
+
+In every deck that holds the receptor at 10 pA a 70 pA sink on VS stands for the other seven
+receptors, and in dc_light the sink follows the light as seven receptors would.
+
+The receptor's schematic carries no wire loads now that the core is drawn, so ``model/fit.py``
+reads the capacitors of the extracted core from ``$SIGNOFF_NETLIST`` and adds the mean wiring of the
+eight receptors to the fitted capacitances (wires between VO, VFB, PD and GAD to the coupling
+terms, every other wire to the node's capacitance to VSS). This adds 7.2 fF to Cf, 71 fF from VFB,
+16 fF from VO, 5.3 fF from PD and 11.6 fF from GAD, 4.3 fF of it to VO. A schematic core
+(``--schematic``) has no capacitors and adds nothing, and an extracted core without one of the
+receptor nets fails the bench.
 
 The block runs use ngspice's own start-up file. Under signoff's (``ngbehavior=hsa``) every DC point
 of the receptor fell back to gmin stepping and took about 3 s, and the operating points agreed
@@ -68,10 +92,12 @@ Model against transistors
 
 The stimulus is two scenes of eight receptors with their photodiode models and 10 fF loads. In the
 mixed scene receptor k sees 10 pA x 10^(4k/7), from 10 pA to 100 nA, and in the uniform scene all
-eight see 10 pA. Every receptor's light rises by 20% at 2 ms and falls back at 30 ms, and the
-transient gain is read 5 ms after each edge against the mean of the 0.5 ms before it, with the step
-bench's own measurement (``tools/step_figures.py``). ``model.gain_error_pct`` is the largest difference of
-the 32 gains from those of the extracted core, over the transistors' gain.
+eight see 10 pA. Each scene is run twice from its own operating point, as in the step bench: every
+receptor's light falls by 20% at 2 ms and returns at 40 ms, and then rises by 20% at 2 ms and
+returns at 40 ms. The transient gain is read 5 ms after each edge against the mean of the 0.5 ms
+before it, with the step bench's own measurement (``tools/step_figures.py``).
+``model.gain_error_pct`` is the largest difference of the 64 gains from those of the extracted
+core, over the transistors' gain. The bench takes about 40 s at tt on one thread.
 
 .. include:: model_compare.rst
 
@@ -98,6 +124,6 @@ of CI because it adds nothing that the rows do not judge.
 
 .. image:: staircase.png
 
-The gain stays between 0.34 and 0.52 V/e-fold over the five decades. It rises above 10 nA, where
+The gain stays between 0.31 and 0.52 V/e-fold over the five decades. It rises above 10 nA, where
 Mfb leaves weak inversion, and falling edges read a few percent lower than rising ones because the
 pair opens exponentially below VO. A decade step settles within one to two seconds.

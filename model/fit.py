@@ -184,6 +184,27 @@ def amplifier_gain(vpd, vo, level):
     return -float((np.interp(high, vpd, vo) - np.interp(low, vpd, vo)) / (high - low))
 
 
+def replica_current(p, vsg, ut):
+    """Net current into GAD: the replica's weak-inversion current against its sink."""
+    isink, n, vsg0 = p
+    return isink * np.expm1(np.minimum((vsg - vsg0) / (n * ut), 80))
+
+
+def fit_replica(vsg, current, ut):
+    """The replica's sink current, slope factor and Vsg at its sink, from GAD driven about its level."""
+    order = np.argsort(vsg)
+    vsg, current = vsg[order], current[order]
+    if not (current[0] < 0 < current[-1]):
+        raise FitError("the replica sweep does not cross its sink current")
+    scale = float(-current[0])
+    start = [math.log(scale), 1.4, float(np.interp(0.0, current, vsg))]
+
+    def residual(x):
+        return (replica_current((math.exp(x[0]), x[1], x[2]), vsg, ut) - current) / scale
+    x, error = least_squares(residual, start)
+    return {"isink_ad": math.exp(x[0]), "n_ad": x[1], "vsg_ad": x[2]}, error
+
+
 def fit_headroom(vsd, current):
     """The load's fall below VDD: I0 (1 - exp(-Vsd/vsat_p)), fitted in log over the sweep."""
     order = np.argsort(vsd)
@@ -256,6 +277,65 @@ def fit_filter(v, current, ut):
     return {"ispec_f": math.exp(x[0]), "vp_f": x[1], "ij_f": math.exp(x[2])}, error
 
 
+# WIRING OF THE DRAWN CORE
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)[a-z]*", word.lower())
+    if not match:
+        raise FitError(f"'{word}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def core_capacitors(text, cell="core"):
+    """Every capacitor line of the cell's subcircuit as (net, net, farads); none for a schematic."""
+    capacitors, inside = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "cC":
+            if len(words) < 4:
+                raise FitError(f"capacitor line '{line.strip()}' is incomplete")
+            capacitors.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
+    return capacitors
+
+
+# Pairs of receptor nodes and the model parameter that takes the wire between them; a wire from a
+# node to any other net adds to that node's own capacitance to VSS
+WIRE_PAIRS = {frozenset(pair): name for pair, name in [(("vo", "vfb"), "cf"), (("pd", "vo"), "cm"),
+                                                        (("pd", "vfb"), "cpf"), (("gad", "vo"), "cgv"),
+                                                        (("gad", "vfb"), "cgf")]}
+WIRE_TO_VSS = {"vo": "cvo", "pd": "cpd", "vfb": "cfb", "gad": "cgs"}
+
+
+def receptor_wires(capacitors, receptors=8):
+    """Mean wire capacitance of the drawn receptors, by model parameter."""
+    totals = dict.fromkeys([*WIRE_PAIRS.values(), *WIRE_TO_VSS.values()], 0.0)
+    if not capacitors:
+        return totals
+    nets = {net for first, second, _ in capacitors for net in (first, second)}
+    for index in range(receptors):
+        roles = {f"vo{index}": "vo", f"pd{index}": "pd", f"xr{index}_vfb": "vfb", f"xr{index}_gad": "gad"}
+        missing = sorted(set(roles) - nets)
+        if missing:
+            raise FitError("the extracted core has no net " + ", ".join(missing))
+        for first, second, farads in capacitors:
+            ends = [role for role in (roles.get(first), roles.get(second)) if role]
+            if len(ends) == 2 and frozenset(ends) in WIRE_PAIRS:
+                totals[WIRE_PAIRS[frozenset(ends)]] += farads / receptors
+            else:
+                for role in ends:
+                    totals[WIRE_TO_VSS[role]] += farads / receptors
+    return totals
+
+
 # STEP GAINS
 
 def step_gains(time, outputs, steps):
@@ -309,15 +389,16 @@ def block_runs(folder, header, netlist, ut):
 
     # OPERATING POINTS AGAINST LIGHT
     run_deck(folder, "dc_light", fill((BLOCKS / "dc_light.sp").read_text(), common))
-    light = read_table(folder / "dc_light.dat", 7)
+    light = read_table(folder / "dc_light.dat", 8)
     photocurrent = 1e-12 * 10 ** light[:, 0]
-    vpd, vfb, vo, vs, vb, load = light[:, 1:].T
+    vpd, vfb, vo, vs, vb, load, gad = light[:, 1:].T
     vdd = float(os.environ["SIGNOFF_VDD"])
     found, errors["feedback"] = fit_feedback(vfb, vpd, vs, photocurrent, ut)
     parameters.update(found)
     found, errors["mirror"] = fit_mirror(8 * photocurrent, vdd - vs, load, ut)
     parameters.update(found)
-    point = {"VO": vo[LIGHT_ROW], "VPD": vpd[LIGHT_ROW], "VB": vb[LIGHT_ROW], "VS": vs[LIGHT_ROW]}
+    point = {"VO": vo[LIGHT_ROW], "VPD": vpd[LIGHT_ROW], "VB": vb[LIGHT_ROW], "VS": vs[LIGHT_ROW],
+             "GAD": gad[LIGHT_ROW]}
 
     # AMPLIFIER GAIN
     values = dict(common, VB=point["VB"], VPD=point["VPD"], VPD_FROM=point["VPD"] - 0.004,
@@ -346,31 +427,50 @@ def block_runs(folder, header, netlist, ut):
     found, errors["filter"] = fit_filter(bias_filter[:, 0] - point["VS"], -bias_filter[:, 1], ut)
     parameters.update(found)
 
+    # GATE REPLICA
+    values = dict(common, VO=point["VO"], GAD=point["GAD"], GAD_FROM=point["GAD"] - 0.06,
+                  GAD_TO=point["GAD"] + 0.06)
+    run_deck(folder, "dc_replica", fill((BLOCKS / "dc_replica.sp").read_text(), values))
+    replica = read_table(folder / "dc_replica.dat", 2)
+    found, errors["replica"] = fit_replica(point["VO"] - replica[:, 0], replica[:, 1], ut)
+    parameters.update(found)
+
     # CAPACITANCES
-    names = ["from_vo", "vo_fb", "vo_pd", "from_fb", "fb_pd", "fb_ctb", "from_pd", "from_vb", "bias_vb", "bias_vs"]
+    names = ["from_vo", "vo_fb", "vo_pd", "vo_gad", "from_fb", "fb_pd", "fb_ctb", "fb_gad", "from_gad", "from_pd",
+             "from_vb", "bias_vb", "bias_vs"]
     log = run_deck(folder, "ac_caps", fill((BLOCKS / "ac_caps.sp").read_text(), dict(common, **point)))
     caps = read_prints(log, names)
     parameters.update({
         "cf": caps["vo_fb"],
         "ct": caps["fb_ctb"],
         "cpf": caps["fb_pd"],
-        "cfb": caps["from_fb"] - caps["vo_fb"] - caps["fb_ctb"] - caps["fb_pd"],
+        "cfb": caps["from_fb"] - caps["vo_fb"] - caps["fb_ctb"] - caps["fb_pd"] - caps["fb_gad"],
         "cm": caps["vo_pd"],
-        "cvo": caps["from_vo"] - caps["vo_fb"] - caps["vo_pd"],
+        "cvo": caps["from_vo"] - caps["vo_fb"] - caps["vo_pd"] - caps["vo_gad"],
+        "cgv": caps["vo_gad"],
+        "cgf": caps["fb_gad"],
+        "cgs": caps["from_gad"] - caps["vo_gad"] - caps["fb_gad"],
         "cpd": caps["from_pd"] - caps["vo_pd"] - caps["fb_pd"],
         "cvb": caps["from_vb"],
         "cb": caps["bias_vb"],
         "cs": caps["bias_vs"],
     })
-    negative = [name for name in ("cfb", "cvo", "cpd") if parameters[name] < 0]
+    negative = [name for name in ("cfb", "cvo", "cpd", "cgv", "cgf", "cgs") if parameters[name] < 0]
     if negative:
         raise FitError("negative capacitance: " + ", ".join(negative))
-    return parameters, errors, point
+
+    # WIRING
+    # The block runs simulate the receptor's schematic, which carries no wires once the core is
+    # drawn, so the extracted core's mean wiring is added to each capacitance.
+    wires = receptor_wires(core_capacitors(Path(netlist).read_text()))
+    for name, farads in wires.items():
+        parameters[name] += farads
+    return parameters, errors, point, wires
 
 
 RECEPTOR_KEYS = ["ispec_fb", "kappa_fb", "dkappa_fb", "vt_fb", "is_n", "n_n", "gain", "vsat_p", "k", "ispec_b", "n_b",
-                 "vt_b", "iclamp", "m_clamp", "ispec_ad", "vp_ad", "iw", "vw", "ij", "cf", "cfb", "ct", "cpf", "cm",
-                 "cpd", "cvo", "cvb"]
+                 "vt_b", "iclamp", "m_clamp", "ispec_ad", "vp_ad", "isink_ad", "n_ad", "vsg_ad", "iw", "vw", "ij",
+                 "cf", "cfb", "ct", "cpf", "cm", "cpd", "cvo", "cvb", "cgv", "cgf", "cgs"]
 BIAS_KEYS = ["ispec_b", "n_b", "vt_b", "ifloor", "ispec_f", "vp_f", "ij_f", "cb", "cs"]
 
 
@@ -422,7 +522,7 @@ def main():
     try:
         check_osdi()
 
-        parameters, errors, point = block_runs(folder, header, netlist, ut)
+        parameters, errors, point, wires = block_runs(folder, header, netlist, ut)
         (folder / "model_cards.spice").write_text(model_cards(parameters))
 
         template = (ROOT / "model" / "compare.sp").read_text()
@@ -446,6 +546,8 @@ def main():
         print(f"# {name} {value:.6g}")
     for name, value in sorted(errors.items()):
         print(f"# fit rms {name} {value:.3g}")
+    for name, value in sorted(wires.items()):
+        print(f"# wiring added to {name} {value:.4g}")
     print(f"# transistor gains {np.array2string(gains['transistors'], precision=4)}")
     print(f"# model gains      {np.array2string(gains['model'], precision=4)}")
     print(f"gain_error_pct = {error_pct:.4g}")

@@ -9,7 +9,7 @@
 module sulith_receptor(vdd, vss, pd, vo, vs, vb, ctb);
     inout vdd, vss, pd, vo, vs, vb, ctb;
     electrical vdd, vss, pd, vo, vs, vb, ctb;
-    electrical vfb;
+    electrical vfb, gad;
 
     // LOG FEEDBACK, MFB
     parameter real ispec_fb = 1e-7 from (0:inf);
@@ -34,6 +34,9 @@ module sulith_receptor(vdd, vss, pd, vo, vs, vb, ctb);
     // ADAPTIVE ELEMENT
     parameter real ispec_ad = 1e-12 from (0:inf);    // reference-biased pair
     parameter real vp_ad = -0.1;
+    parameter real isink_ad = 1e-12 from (0:inf);    // gate replica's sink on the pA reference
+    parameter real n_ad = 1.4 from [1:inf);
+    parameter real vsg_ad = 0.4;                     // replica Vsg at its sink current
     parameter real iw = 1e-18 from [0:inf);          // weak diode
     parameter real vw = 0.035 from (0:inf);
     parameter real ij = 1e-18 from [0:inf);          // VFB junctions in the well on VO
@@ -47,8 +50,11 @@ module sulith_receptor(vdd, vss, pd, vo, vs, vb, ctb);
     parameter real cpd = 5e-15 from [0:inf);         // PD to VSS, beyond the photodiode
     parameter real cvo = 30e-15 from [0:inf);        // VO to VSS, beyond the next stage
     parameter real cvb = 0.2e-12 from [0:inf);       // VB to VDD, the Mp gates
+    parameter real cgv = 50e-15 from [0:inf);        // GAD to VO, the pair's gates over their well
+    parameter real cgf = 1e-15 from [0:inf);         // GAD to VFB
+    parameter real cgs = 5e-15 from [0:inf);         // GAD to VSS
 
-    real ut, vp, ib, iload, vad;
+    real ut, vp, ib, iload, vad, vsg, vp_pair;
 
     analog begin
         ut = $vt;
@@ -67,11 +73,20 @@ module sulith_receptor(vdd, vss, pd, vo, vs, vb, ctb);
         I(vo, vss) <+ is_n * exp(V(pd, vss) / (n_n * ut)) * exp(V(vo, vss) / (gain * n_n * ut))
                       * (1 - exp(-V(vo, vss) / ut));
 
+        // GATE REPLICA
+        // GAD follows VO only as fast as the replica outruns its pA sink, so on a falling VO the
+        // pair's Vsg drops by about 10 mV for a few ms and the pair opens more slowly than its
+        // DC curve says.
+        vsg = V(vo, gad);
+        I(vo, gad) <+ isink_ad * exp(min((vsg - vsg_ad) / (n_ad * ut), 80));
+        I(gad, vss) <+ isink_ad * (1 - exp(-V(gad, vss) / ut));
+
         // ADAPTIVE ELEMENT
-        // Pair with its gate a fixed Vsg below VO: it saturates with VO above VFB and opens
+        // Pair with its gate near a fixed Vsg below VO: it saturates with VO above VFB and opens
         // below it. The weak diode opens above, and the VFB junctions conduct below.
         vad = V(vo, vfb);
-        I(vo, vfb) <+ ispec_ad * (`EKV(vp_ad / ut) - `EKV((vp_ad - vad) / ut))
+        vp_pair = vp_ad + (vsg - vsg_ad) / n_ad;
+        I(vo, vfb) <+ ispec_ad * (`EKV(vp_pair / ut) - `EKV((vp_pair - vad) / ut))
                       + iw * exp(min(vad / vw, 80)) * (1 - exp(-vad / ut))
                       - ij * (exp(min(-vad / ut, 80)) - 1);
 
@@ -84,6 +99,9 @@ module sulith_receptor(vdd, vss, pd, vo, vs, vb, ctb);
         I(pd, vss) <+ cpd * ddt(V(pd, vss));
         I(vo, vss) <+ cvo * ddt(V(vo, vss));
         I(vdd, vb) <+ cvb * ddt(V(vdd, vb));
+        I(vo, gad) <+ cgv * ddt(V(vo, gad));
+        I(vfb, gad) <+ cgf * ddt(V(vfb, gad));
+        I(gad, vss) <+ cgs * ddt(V(gad, vss));
     end
 endmodule
 

@@ -147,6 +147,61 @@ def test_headroom_fit_refuses_a_dead_load():
         fit.fit_headroom(vsd, -1e-9 * -np.expm1(-vsd / 0.04))
 
 
+def test_replica_fit_recovers_its_parameters():
+    known = (1.2e-12, 1.38, 0.433)
+    vsg = np.linspace(0.373, 0.493, 121)
+    found, error = fit.fit_replica(vsg, fit.replica_current(known, vsg, UT), UT)
+    assert error < 1e-3
+    assert found["isink_ad"] == pytest.approx(1.2e-12, rel=0.01)
+    assert found["n_ad"] == pytest.approx(1.38, rel=0.01)
+    assert found["vsg_ad"] == pytest.approx(0.433, abs=1e-4)
+    flipped, _ = fit.fit_replica(vsg[::-1], fit.replica_current(known, vsg, UT)[::-1], UT)
+    assert flipped["vsg_ad"] == pytest.approx(0.433, abs=1e-4)
+
+
+def test_replica_sweep_that_never_crosses_its_sink_fails():
+    vsg = np.linspace(0.373, 0.493, 121)
+    with pytest.raises(fit.FitError):
+        fit.fit_replica(vsg, np.full_like(vsg, 1e-12), UT)
+
+
+# WIRING
+
+def test_wires_of_the_drawn_receptors_known_answer():
+    capacitors = fit.core_capacitors((CASES / "core_wires.spice").read_text())
+    assert len(capacitors) == 13
+    wires = fit.receptor_wires(capacitors, receptors=2)
+    assert wires["cf"] == pytest.approx(1.5e-15)
+    assert wires["cgv"] == pytest.approx(3e-15)
+    assert wires["cgs"] == pytest.approx(2.5e-15)
+    assert wires["cpd"] == pytest.approx(0.5e-15)
+    assert wires["cfb"] == pytest.approx(60e-15)
+    assert wires["cvo"] == pytest.approx(14e-15)
+    assert wires["cm"] == 0 and wires["cpf"] == 0 and wires["cgf"] == 0
+
+
+def test_spice_numbers():
+    assert fit.spice_number("4.3e-15") == pytest.approx(4.3e-15)
+    assert fit.spice_number("2fF") == pytest.approx(2e-15)
+    assert fit.spice_number("1meg") == pytest.approx(1e6)
+    assert fit.spice_number(".5p") == pytest.approx(0.5e-12)
+
+
+def test_schematic_core_adds_no_wires():
+    text = ".subckt core VDD VSS\nxr0 VDD VSS receptor\n.ends core\n"
+    assert set(fit.receptor_wires(fit.core_capacitors(text)).values()) == {0.0}
+
+
+def test_wires_missing_a_net_or_garbled_fail():
+    text = (CASES / "core_wires.spice").read_text()
+    with pytest.raises(fit.FitError):
+        fit.receptor_wires(fit.core_capacitors(text), receptors=3)
+    with pytest.raises(fit.FitError):
+        fit.core_capacitors(text.replace("0.06p", "p0.06"))
+    with pytest.raises(fit.FitError):
+        fit.core_capacitors(text.replace("Cw9 VO0 VO1 4f", "Cw9 VO0 VO1"))
+
+
 # STEP GAINS
 
 def step_wave(first, second, at=(2e-3, 40e-3)):

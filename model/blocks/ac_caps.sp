@@ -12,6 +12,7 @@ xb VDD 0 VS VBX VC TE VNS bias
 bsink VS 0 i=@SINK@
 vvo VO 0 dc @VO@ ac 0
 vfb xr.vfb 0 dc @VO@ ac 0
+vgad xr.gad 0 dc @GAD@ ac 0
 vpd PD 0 dc @VPD@ ac 0
 vvb VB 0 dc @VB@ ac 0
 vct CTB 0 dc 0 ac 0
@@ -32,15 +33,22 @@ ac lin 1 1e3 1e3
 let from_vo = -imag(i(vvo))/w
 let vo_fb = imag(i(vfb))/w
 let vo_pd = imag(i(vpd))/w
-print from_vo vo_fb vo_pd
+let vo_gad = imag(i(vgad))/w
+print from_vo vo_fb vo_pd vo_gad
 alter @vvo[acmag] = 0
 alter @vfb[acmag] = 1
 ac lin 1 1e3 1e3
 let from_fb = -imag(i(vfb))/w
 let fb_pd = imag(i(vpd))/w
 let fb_ctb = imag(i(vct))/w
-print from_fb fb_pd fb_ctb
+let fb_gad = imag(i(vgad))/w
+print from_fb fb_pd fb_ctb fb_gad
 alter @vfb[acmag] = 0
+alter @vgad[acmag] = 1
+ac lin 1 1e3 1e3
+let from_gad = -imag(i(vgad))/w
+print from_gad
+alter @vgad[acmag] = 0
 alter @vpd[acmag] = 1
 ac lin 1 1e3 1e3
 let from_pd = -imag(i(vpd))/w

@@ -28,6 +28,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vx 0 5.25 0.25
-wrdata dc_light.dat v(pd) v(xr.vfb) v(vo) v(vs) v(vb) i(vamp)
+wrdata dc_light.dat v(pd) v(xr.vfb) v(vo) v(vs) v(vb) i(vamp) v(xr.gad)
 .endc
 .end
