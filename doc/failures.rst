@@ -456,4 +456,7 @@ views (the register is named count in the RTL and keeps that name in the netlist
 one flop change on each counted SEL edge and none on the others, collects every EN bit raised
 between an edge and its check, and after the sequence drives probe copies of both views through the
 intermediate states of every transition seen. Against tests/faults/binary_counter.patch it counts
-4022 failures (2011 in each view), and run.sh exits 1 when either count is not zero.
+4022 failures (2011 in each view), and run.sh exits 1 when either count is not zero. signoff reads
+a command bench that exits non-zero as a run with no value, so its faults check does not count this
+catch, nor the reset-polarity fault's (``signoff run signoff/sulith.toml --only faults``). Both are
+listed in ``signoff/pending``.
