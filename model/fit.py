@@ -308,7 +308,7 @@ def core_capacitors(text, cell="core"):
 
 
 # Pairs of receptor nodes and the model parameter that takes the wire between them; a wire from a
-# node to any other net adds to that node's own capacitance to VSS
+# node to any other net adds to that node's own capacitance to VSS.
 WIRE_PAIRS = {frozenset(pair): name for pair, name in [(("vo", "vfb"), "cf"), (("pd", "vo"), "cm"),
                                                         (("pd", "vfb"), "cpf"), (("gad", "vo"), "cgv"),
                                                         (("gad", "vfb"), "cgf")]}
