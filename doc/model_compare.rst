@@ -4,15 +4,12 @@ core extracted, model with the parameters of the same run:
 ========  ==========  =======================  =======================  =====  ======  =====  ======
 corner    error %     transistors V/e-fold     model V/e-fold           LG     Cf fF   A      G0
 ========  ==========  =======================  =======================  =====  ======  =====  ======
-tt        3.86        0.348 to 0.507           0.344 to 0.510           28.9   126.0   394    0.341
-ss_cold   4.39        0.317 to 0.481           0.310 to 0.486           32.6   148.7   424    0.297
-ff_hot    2.94        0.370 to 0.517           0.365 to 0.511           27.8   105.7   381    0.391
+tt        4.65        0.296 to 0.522           0.288 to 0.523           27.4   112.3   394    0.360
+ss_cold   6.36        0.266 to 0.498           0.257 to 0.504           30.5   127.3   424    0.316
+ff_hot    2.72        0.255 to 0.529           0.249 to 0.532           26.3   97.1    381    0.413
 ========  ==========  =======================  =======================  =====  ======  =====  ======
 
-Cf includes the 8.2 fF that extraction finds between VO and VFB. Before the model took the drawn
-core's wiring, the same bench read 9.0% at tt and 10.95% at ff_hot on this drawing, because the
-shield adds 66 fF to VFB that the receptor's schematic does not have.
-
-The largest errors sit on the brightest receptor (100 nA), where Mfb is in moderate inversion and
-the fitted slope of VFB against ln I is a few percent off. G0 is the weak-inversion estimate of the
-mid-band gain and leaves out the droop that adaptation adds by 5 ms.
+Cf includes its 7.2 fF of extracted wiring. The lowest gains are those of the falling-first step,
+and the largest errors sit there on the bright receptors of the mixed scene, where the model adapts
+a few percent faster than the drawn core in the first milliseconds. G0 is the weak-inversion
+estimate of the mid-band gain and leaves out the droop that adaptation adds by 5 ms.

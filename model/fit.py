@@ -17,11 +17,11 @@ from step_figures import MeasureError, read_waves, step_gain  # noqa: E402
 BLOCKS = ROOT / "model" / "blocks"
 OSDI = ROOT / "build" / "model" / "receptor.osdi"
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
-STEPS = [(2e-3, 1.2), (30e-3, 1 / 1.2)]
+# The step bench's steps, each pair from its own operating point
+STEPS = {"fall": [(2e-3, 0.8), (40e-3, 1.25)], "rise": [(2e-3, 1.2), (40e-3, 1 / 1.2)]}
 SCENES = ["mixed", "uniform"]
 LIGHT_ROW = 4                       # 10 pA in dc_light's sweep, 1 pA x 10^(row/4)
-WIRED = 3                           # the receptor of the drawn core whose wiring the model takes
-SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+OTHERS = 7                          # receptors that a sink on VS stands for in the block runs
 
 
 class FitError(MeasureError):
@@ -54,48 +54,6 @@ def read_prints(text, names):
     if missing:
         raise FitError("not printed: " + ", ".join(missing))
     return values
-
-
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)[fF]?", text)
-    if not match:
-        raise FitError(f"'{text}' is not a capacitance")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def wiring_caps(netlist, index=WIRED):
-    """Capacitances that the core's netlist adds around one receptor, under ac_caps' names.
-
-    The block runs see the receptor's schematic, so the extracted core's capacitors (its C lines)
-    are added on top. A core without C lines, as in a schematic run, adds nothing.
-    """
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise FitError(f"cannot read {netlist}: {error}") from None
-    body = re.search(r"^\.subckt core\b.*?^\.ends\b", text, re.S | re.M | re.I)
-    if not body:
-        raise FitError(f"{netlist}: no core subcircuit")
-    nodes = {"vo": f"VO{index}", "fb": f"xr{index}_vfb", "pd": f"PD{index}", "ctb": f"CTB{index}"}
-    pairs = {}
-    for line in body.group(0).splitlines()[1:-1]:
-        fields = line.split()
-        if not fields or fields[0][0] not in "Cc":
-            continue
-        if len(fields) != 4:
-            raise FitError(f"unread capacitor: {line.strip()}")
-        key = frozenset(fields[1:3])
-        pairs[key] = pairs.get(key, 0.0) + spice_value(fields[3])
-
-    def between(a, b):
-        return pairs.get(frozenset((nodes[a], nodes[b])), 0.0)
-
-    def total(a):
-        return sum(value for key, value in pairs.items() if nodes[a] in key and len(key) == 2)
-
-    return {"from_vo": total("vo"), "vo_fb": between("vo", "fb"), "vo_pd": between("vo", "pd"),
-            "from_fb": total("fb"), "fb_pd": between("fb", "pd"), "fb_ctb": between("fb", "ctb"),
-            "from_pd": total("pd")}
 
 
 # FITTING
@@ -226,6 +184,42 @@ def amplifier_gain(vpd, vo, level):
     return -float((np.interp(high, vpd, vo) - np.interp(low, vpd, vo)) / (high - low))
 
 
+def replica_current(p, vsg, ut):
+    """Net current into GAD: the replica's weak-inversion current against its sink."""
+    isink, n, vsg0 = p
+    return isink * np.expm1(np.minimum((vsg - vsg0) / (n * ut), 80))
+
+
+def fit_replica(vsg, current, ut):
+    """The replica's sink current, slope factor and Vsg at its sink, from GAD driven about its level."""
+    order = np.argsort(vsg)
+    vsg, current = vsg[order], current[order]
+    if not (current[0] < 0 < current[-1]):
+        raise FitError("the replica sweep does not cross its sink current")
+    scale = float(-current[0])
+    start = [math.log(scale), 1.4, float(np.interp(0.0, current, vsg))]
+
+    def residual(x):
+        return (replica_current((math.exp(x[0]), x[1], x[2]), vsg, ut) - current) / scale
+    x, error = least_squares(residual, start)
+    return {"isink_ad": math.exp(x[0]), "n_ad": x[1], "vsg_ad": x[2]}, error
+
+
+def fit_headroom(vsd, current):
+    """The load's fall below VDD: I0 (1 - exp(-Vsd/vsat_p)), fitted in log over the sweep."""
+    order = np.argsort(vsd)
+    inside = vsd[order] > 1e-3
+    vsd, current = vsd[order][inside], current[order][inside]
+    if vsd.size < 10 or np.any(current <= 0) or current[-1] <= current[0]:
+        raise FitError("the load sweep holds no current that rises with the headroom below VDD")
+
+    def residual(x):
+        model = math.exp(x[0]) * -np.expm1(-vsd / math.exp(x[1]))
+        return np.log(model) - np.log(current)
+    x, error = least_squares(residual, [math.log(float(current[-1])), math.log(0.05)])
+    return {"vsat_p": math.exp(x[1])}, error
+
+
 def adaptive_current(p, v, ut):
     """Current from VO into VFB for v = VO - VFB."""
     ispec, vp, iw, vw, ij = p
@@ -283,9 +277,68 @@ def fit_filter(v, current, ut):
     return {"ispec_f": math.exp(x[0]), "vp_f": x[1], "ij_f": math.exp(x[2])}, error
 
 
+# WIRING OF THE DRAWN CORE
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)[a-z]*", word.lower())
+    if not match:
+        raise FitError(f"'{word}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def core_capacitors(text, cell="core"):
+    """Every capacitor line of the cell's subcircuit as (net, net, farads); none for a schematic."""
+    capacitors, inside = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "cC":
+            if len(words) < 4:
+                raise FitError(f"capacitor line '{line.strip()}' is incomplete")
+            capacitors.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
+    return capacitors
+
+
+# Pairs of receptor nodes and the model parameter that takes the wire between them; a wire from a
+# node to any other net adds to that node's own capacitance to VSS.
+WIRE_PAIRS = {frozenset(pair): name for pair, name in [(("vo", "vfb"), "cf"), (("pd", "vo"), "cm"),
+                                                        (("pd", "vfb"), "cpf"), (("gad", "vo"), "cgv"),
+                                                        (("gad", "vfb"), "cgf")]}
+WIRE_TO_VSS = {"vo": "cvo", "pd": "cpd", "vfb": "cfb", "gad": "cgs"}
+
+
+def receptor_wires(capacitors, receptors=8):
+    """Mean wire capacitance of the drawn receptors, by model parameter."""
+    totals = dict.fromkeys([*WIRE_PAIRS.values(), *WIRE_TO_VSS.values()], 0.0)
+    if not capacitors:
+        return totals
+    nets = {net for first, second, _ in capacitors for net in (first, second)}
+    for index in range(receptors):
+        roles = {f"vo{index}": "vo", f"pd{index}": "pd", f"xr{index}_vfb": "vfb", f"xr{index}_gad": "gad"}
+        missing = sorted(set(roles) - nets)
+        if missing:
+            raise FitError("the extracted core has no net " + ", ".join(missing))
+        for first, second, farads in capacitors:
+            ends = [role for role in (roles.get(first), roles.get(second)) if role]
+            if len(ends) == 2 and frozenset(ends) in WIRE_PAIRS:
+                totals[WIRE_PAIRS[frozenset(ends)]] += farads / receptors
+            else:
+                for role in ends:
+                    totals[WIRE_TO_VSS[role]] += farads / receptors
+    return totals
+
+
 # STEP GAINS
 
-def step_gains(time, outputs, steps=STEPS):
+def step_gains(time, outputs, steps):
     """Transient gain in V/e-fold of every output at each step, as the step bench takes it."""
     return np.array([[step_gain(time, column, when, ratio)[0] for column in outputs.T] for when, ratio in steps])
 
@@ -330,20 +383,22 @@ def fill(template, values):
 
 
 def block_runs(folder, header, netlist, ut):
-    common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+    common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "OTHERS": OTHERS,
+              "SINK": f"{OTHERS * 1e-12 * 10 ** (LIGHT_ROW / 4):.6g}"}
     parameters, errors = {}, {}
 
     # OPERATING POINTS AGAINST LIGHT
     run_deck(folder, "dc_light", fill((BLOCKS / "dc_light.sp").read_text(), common))
-    light = read_table(folder / "dc_light.dat", 7)
+    light = read_table(folder / "dc_light.dat", 8)
     photocurrent = 1e-12 * 10 ** light[:, 0]
-    vpd, vfb, vo, vs, vb, load = light[:, 1:].T
+    vpd, vfb, vo, vs, vb, load, gad = light[:, 1:].T
     vdd = float(os.environ["SIGNOFF_VDD"])
     found, errors["feedback"] = fit_feedback(vfb, vpd, vs, photocurrent, ut)
     parameters.update(found)
     found, errors["mirror"] = fit_mirror(8 * photocurrent, vdd - vs, load, ut)
     parameters.update(found)
-    point = {"VO": vo[LIGHT_ROW], "VPD": vpd[LIGHT_ROW], "VB": vb[LIGHT_ROW], "VS": vs[LIGHT_ROW]}
+    point = {"VO": vo[LIGHT_ROW], "VPD": vpd[LIGHT_ROW], "VB": vb[LIGHT_ROW], "VS": vs[LIGHT_ROW],
+             "GAD": gad[LIGHT_ROW]}
 
     # AMPLIFIER GAIN
     values = dict(common, VB=point["VB"], VPD=point["VPD"], VPD_FROM=point["VPD"] - 0.004,
@@ -352,6 +407,13 @@ def block_runs(folder, header, netlist, ut):
     sweep = read_table(folder / "dc_gain.dat", 3)
     parameters["gain"] = amplifier_gain(sweep[:, 0], sweep[:, 1], point["VO"])
     found, errors["amplifier"] = fit_amplifier(vpd, vo, load, parameters["gain"], ut)
+    parameters.update(found)
+
+    # LOAD HEADROOM
+    values = dict(common, VB=point["VB"], VPD=point["VPD"], VO=point["VO"], VO_TO=vdd)
+    run_deck(folder, "dc_load", fill((BLOCKS / "dc_load.sp").read_text(), values))
+    load_sweep = read_table(folder / "dc_load.dat", 2)
+    found, errors["headroom"] = fit_headroom(vdd - load_sweep[:, 0], load_sweep[:, 1])
     parameters.update(found)
 
     # SLOW ELEMENTS
@@ -365,33 +427,50 @@ def block_runs(folder, header, netlist, ut):
     found, errors["filter"] = fit_filter(bias_filter[:, 0] - point["VS"], -bias_filter[:, 1], ut)
     parameters.update(found)
 
+    # GATE REPLICA
+    values = dict(common, VO=point["VO"], GAD=point["GAD"], GAD_FROM=point["GAD"] - 0.06,
+                  GAD_TO=point["GAD"] + 0.06)
+    run_deck(folder, "dc_replica", fill((BLOCKS / "dc_replica.sp").read_text(), values))
+    replica = read_table(folder / "dc_replica.dat", 2)
+    found, errors["replica"] = fit_replica(point["VO"] - replica[:, 0], replica[:, 1], ut)
+    parameters.update(found)
+
     # CAPACITANCES
-    names = ["from_vo", "vo_fb", "vo_pd", "from_fb", "fb_pd", "fb_ctb", "from_pd", "from_vb", "bias_vb", "bias_vs"]
+    names = ["from_vo", "vo_fb", "vo_pd", "vo_gad", "from_fb", "fb_pd", "fb_ctb", "fb_gad", "from_gad", "from_pd",
+             "from_vb", "bias_vb", "bias_vs"]
     log = run_deck(folder, "ac_caps", fill((BLOCKS / "ac_caps.sp").read_text(), dict(common, **point)))
     caps = read_prints(log, names)
-    for name, value in wiring_caps(netlist).items():
-        caps[name] += value
     parameters.update({
         "cf": caps["vo_fb"],
         "ct": caps["fb_ctb"],
         "cpf": caps["fb_pd"],
-        "cfb": caps["from_fb"] - caps["vo_fb"] - caps["fb_ctb"] - caps["fb_pd"],
+        "cfb": caps["from_fb"] - caps["vo_fb"] - caps["fb_ctb"] - caps["fb_pd"] - caps["fb_gad"],
         "cm": caps["vo_pd"],
-        "cvo": caps["from_vo"] - caps["vo_fb"] - caps["vo_pd"],
+        "cvo": caps["from_vo"] - caps["vo_fb"] - caps["vo_pd"] - caps["vo_gad"],
+        "cgv": caps["vo_gad"],
+        "cgf": caps["fb_gad"],
+        "cgs": caps["from_gad"] - caps["vo_gad"] - caps["fb_gad"],
         "cpd": caps["from_pd"] - caps["vo_pd"] - caps["fb_pd"],
         "cvb": caps["from_vb"],
         "cb": caps["bias_vb"],
         "cs": caps["bias_vs"],
     })
-    negative = [name for name in ("cfb", "cvo", "cpd") if parameters[name] < 0]
+    negative = [name for name in ("cfb", "cvo", "cpd", "cgv", "cgf", "cgs") if parameters[name] < 0]
     if negative:
         raise FitError("negative capacitance: " + ", ".join(negative))
-    return parameters, errors, point
+
+    # WIRING
+    # The block runs simulate the receptor's schematic, which carries no wires once the core is
+    # drawn, so the extracted core's mean wiring is added to each capacitance.
+    wires = receptor_wires(core_capacitors(Path(netlist).read_text()))
+    for name, farads in wires.items():
+        parameters[name] += farads
+    return parameters, errors, point, wires
 
 
-RECEPTOR_KEYS = ["ispec_fb", "kappa_fb", "dkappa_fb", "vt_fb", "is_n", "n_n", "gain", "k", "ispec_b", "n_b", "vt_b",
-                 "iclamp", "m_clamp", "ispec_ad", "vp_ad", "iw", "vw", "ij", "cf", "cfb", "ct", "cpf", "cm",
-                 "cpd", "cvo", "cvb"]
+RECEPTOR_KEYS = ["ispec_fb", "kappa_fb", "dkappa_fb", "vt_fb", "is_n", "n_n", "gain", "vsat_p", "k", "ispec_b", "n_b",
+                 "vt_b", "iclamp", "m_clamp", "ispec_ad", "vp_ad", "isink_ad", "n_ad", "vsg_ad", "iw", "vw", "ij",
+                 "cf", "cfb", "ct", "cpf", "cm", "cpd", "cvo", "cvb", "cgv", "cgf", "cgs"]
 BIAS_KEYS = ["ispec_b", "n_b", "vt_b", "ifloor", "ispec_f", "vp_f", "ij_f", "cb", "cs"]
 
 
@@ -443,7 +522,7 @@ def main():
     try:
         check_osdi()
 
-        parameters, errors, point = block_runs(folder, header, netlist, ut)
+        parameters, errors, point, wires = block_runs(folder, header, netlist, ut)
         (folder / "model_cards.spice").write_text(model_cards(parameters))
 
         template = (ROOT / "model" / "compare.sp").read_text()
@@ -455,7 +534,8 @@ def main():
         gains = {}
         for name in ("transistors", "model"):
             gains[name] = np.concatenate([
-                step_gains(*split(read_table(folder / f"{name}_{scene}.dat", 9))).ravel() for scene in SCENES])
+                step_gains(*split(read_table(folder / f"{name}_{scene}_{sense}.dat", 9)), steps).ravel()
+                for scene in SCENES for sense, steps in STEPS.items()])
         error_pct = worst_error_pct(gains["model"], gains["transistors"])
     except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"fit.py: {error}", file=sys.stderr)
@@ -466,6 +546,8 @@ def main():
         print(f"# {name} {value:.6g}")
     for name, value in sorted(errors.items()):
         print(f"# fit rms {name} {value:.3g}")
+    for name, value in sorted(wires.items()):
+        print(f"# wiring added to {name} {value:.4g}")
     print(f"# transistor gains {np.array2string(gains['transistors'], precision=4)}")
     print(f"# model gains      {np.array2string(gains['model'], precision=4)}")
     print(f"gain_error_pct = {error_pct:.4g}")

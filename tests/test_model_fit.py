@@ -129,37 +129,122 @@ def test_filter_fit_recovers_its_curve():
     assert np.all(current[v < -0.05] < 0) and np.all(current[v > 0.01] > 0)
 
 
+def test_headroom_fit_recovers_vsat():
+    vsd = np.linspace(0, 1.1, 1101)
+    current = 1.3e-9 * -np.expm1(-vsd / 0.04)
+    found, error = fit.fit_headroom(vsd, current)
+    assert error < 1e-3
+    assert found["vsat_p"] == pytest.approx(0.04, rel=0.01)
+    reversed_found, _ = fit.fit_headroom(vsd[::-1], current[::-1])
+    assert reversed_found["vsat_p"] == pytest.approx(0.04, rel=0.01)
+
+
+def test_headroom_fit_refuses_a_dead_load():
+    vsd = np.linspace(0, 1.1, 111)
+    with pytest.raises(fit.FitError):
+        fit.fit_headroom(vsd, np.full_like(vsd, 1e-9))
+    with pytest.raises(fit.FitError):
+        fit.fit_headroom(vsd, -1e-9 * -np.expm1(-vsd / 0.04))
+
+
+def test_replica_fit_recovers_its_parameters():
+    known = (1.2e-12, 1.38, 0.433)
+    vsg = np.linspace(0.373, 0.493, 121)
+    found, error = fit.fit_replica(vsg, fit.replica_current(known, vsg, UT), UT)
+    assert error < 1e-3
+    assert found["isink_ad"] == pytest.approx(1.2e-12, rel=0.01)
+    assert found["n_ad"] == pytest.approx(1.38, rel=0.01)
+    assert found["vsg_ad"] == pytest.approx(0.433, abs=1e-4)
+    flipped, _ = fit.fit_replica(vsg[::-1], fit.replica_current(known, vsg, UT)[::-1], UT)
+    assert flipped["vsg_ad"] == pytest.approx(0.433, abs=1e-4)
+
+
+def test_replica_sweep_that_never_crosses_its_sink_fails():
+    vsg = np.linspace(0.373, 0.493, 121)
+    with pytest.raises(fit.FitError):
+        fit.fit_replica(vsg, np.full_like(vsg, 1e-12), UT)
+
+
+# WIRING
+
+def test_wires_of_the_drawn_receptors_known_answer():
+    capacitors = fit.core_capacitors((CASES / "core_wires.spice").read_text())
+    assert len(capacitors) == 13
+    wires = fit.receptor_wires(capacitors, receptors=2)
+    assert wires["cf"] == pytest.approx(1.5e-15)
+    assert wires["cgv"] == pytest.approx(3e-15)
+    assert wires["cgs"] == pytest.approx(2.5e-15)
+    assert wires["cpd"] == pytest.approx(0.5e-15)
+    assert wires["cfb"] == pytest.approx(60e-15)
+    assert wires["cvo"] == pytest.approx(14e-15)
+    assert wires["cm"] == 0 and wires["cpf"] == 0 and wires["cgf"] == 0
+
+
+def test_spice_numbers():
+    assert fit.spice_number("4.3e-15") == pytest.approx(4.3e-15)
+    assert fit.spice_number("2fF") == pytest.approx(2e-15)
+    assert fit.spice_number("1meg") == pytest.approx(1e6)
+    assert fit.spice_number(".5p") == pytest.approx(0.5e-12)
+
+
+def test_schematic_core_adds_no_wires():
+    text = ".subckt core VDD VSS\nxr0 VDD VSS receptor\n.ends core\n"
+    assert set(fit.receptor_wires(fit.core_capacitors(text)).values()) == {0.0}
+
+
+def test_wires_missing_a_net_or_garbled_fail():
+    text = (CASES / "core_wires.spice").read_text()
+    with pytest.raises(fit.FitError):
+        fit.receptor_wires(fit.core_capacitors(text), receptors=3)
+    with pytest.raises(fit.FitError):
+        fit.core_capacitors(text.replace("0.06p", "p0.06"))
+    with pytest.raises(fit.FitError):
+        fit.core_capacitors(text.replace("Cw9 VO0 VO1 4f", "Cw9 VO0 VO1"))
+
+
 # STEP GAINS
 
-def step_wave(rise, fall):
-    time = np.linspace(0, 40e-3, 4001)
-    output = np.where(time > 2e-3, 0.7 + rise, 0.7)
-    output = np.where(time > 30e-3, 0.7 + rise - fall, output)
+def step_wave(first, second, at=(2e-3, 40e-3)):
+    time = np.linspace(0, 54e-3, 5401)
+    output = np.where(time > at[0], 0.7 + first, 0.7)
+    output = np.where(time > at[1], 0.7 + first + second, output)
     return time, np.column_stack([output, 0.7 + 2 * (output - 0.7)])
 
 
 def test_step_gains_known_answer():
     rise = 0.4 * math.log(1.2)
-    time, outputs = step_wave(rise, rise)
-    gains = fit.step_gains(time, outputs)
+    time, outputs = step_wave(rise, -rise)
+    gains = fit.step_gains(time, outputs, fit.STEPS["rise"])
     assert gains[0] == pytest.approx([0.4, 0.8], rel=1e-6)
     assert gains[1] == pytest.approx([0.4, 0.8], rel=1e-6)
 
 
+def test_falling_first_gain_is_positive_per_efold():
+    fall = 0.3 * math.log(0.8)
+    time, outputs = step_wave(fall, -fall)
+    gains = fit.step_gains(time, outputs, fit.STEPS["fall"])
+    assert fall < 0
+    assert gains[0] == pytest.approx([0.3, 0.6], rel=1e-6)
+    assert gains[1] == pytest.approx([0.3, 0.6], rel=1e-6)
+
+
 def test_step_gain_of_a_wrong_sign_is_negative():
-    time, outputs = step_wave(-0.05, -0.05)
-    assert np.all(fit.step_gains(time, outputs) < 0)
+    time, outputs = step_wave(-0.05, 0.05)
+    assert np.all(fit.step_gains(time, outputs, fit.STEPS["rise"]) < 0)
+    time, outputs = step_wave(0.05, -0.05)
+    assert np.all(fit.step_gains(time, outputs, fit.STEPS["fall"]) < 0)
 
 
 def test_step_gain_is_the_step_benchs():
-    time, outputs = step_wave(0.05, 0.05)
-    assert fit.step_gains(time, outputs)[0, 0] == pytest.approx(fit.step_gain(time, outputs[:, 0], 2e-3, 1.2)[0])
+    time, outputs = step_wave(-0.05, 0.05)
+    assert fit.step_gains(time, outputs, fit.STEPS["fall"])[0, 0] == pytest.approx(
+        fit.step_gain(time, outputs[:, 0], 2e-3, 0.8)[0])
 
 
 def test_step_outside_the_run_fails():
-    time, outputs = step_wave(0.05, 0.05)
+    time, outputs = step_wave(0.05, -0.05)
     with pytest.raises(fit.MeasureError):
-        fit.step_gains(time[:2000], outputs[:2000])
+        fit.step_gains(time[:4000], outputs[:4000], fit.STEPS["rise"])
 
 
 def test_worst_error_in_both_orders():
@@ -199,36 +284,3 @@ def test_staircase_level_gains_known_answer():
         assert rising == pytest.approx(0.4, rel=0.01)
         assert falling == pytest.approx(0.4, rel=0.01)
         assert adapted == pytest.approx(0.4 * math.log(background), rel=1e-3)
-
-
-# WIRING OF THE DRAWN CORE
-
-def test_wiring_sums_one_receptor_in_both_node_orders():
-    caps = fit.wiring_caps(CASES / "model_core_wiring.spice")
-    assert caps["vo_fb"] == pytest.approx(5e-15)
-    assert caps["vo_pd"] == pytest.approx(0.5e-15)
-    assert caps["fb_pd"] == pytest.approx(0.7e-15)
-    assert caps["fb_ctb"] == pytest.approx(0.4e-15)
-    assert caps["from_vo"] == pytest.approx(15.5e-15)
-    assert caps["from_fb"] == pytest.approx(126.1e-15)
-    assert caps["from_pd"] == pytest.approx(3.2e-15)
-
-
-def test_wiring_of_another_receptor():
-    caps = fit.wiring_caps(CASES / "model_core_wiring.spice", index=4)
-    assert caps["vo_fb"] == pytest.approx(9e-15)
-    assert caps["from_pd"] == 0
-
-
-def test_schematic_core_adds_nothing():
-    caps = fit.wiring_caps(CASES / "model_core_schematic.spice")
-    assert set(caps.values()) == {0.0}
-
-
-def test_wiring_garbled_or_missing_fails():
-    with pytest.raises(fit.FitError):
-        fit.wiring_caps(CASES / "model_core_garbled.spice")
-    with pytest.raises(fit.FitError):
-        fit.wiring_caps(CASES / "no_such_netlist.spice")
-    with pytest.raises(fit.FitError):
-        fit.wiring_caps(CASES / "model_prints.log")

@@ -21,13 +21,13 @@ cvo VO 0 10f
 * 1 pA x 10^v(x) in every receptor
 vx X 0 0
 bl L 0 v=1e-3*pow(10, v(x))
-bsink VS 0 i=7e-12*pow(10, v(x))
+bsink VS 0 i=@OTHERS@e-12*pow(10, v(x))
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vx 0 5.25 0.25
-wrdata dc_light.dat v(pd) v(xr.vfb) v(vo) v(vs) v(vb) i(vamp)
+wrdata dc_light.dat v(pd) v(xr.vfb) v(vo) v(vs) v(vb) i(vamp) v(xr.gad)
 .endc
 .end
