@@ -410,3 +410,31 @@ not cover. Fix: ``model/fit.py`` and ``model/staircase.py`` call ``step_gain`` a
 ``tools/step_figures.py``. model_gain moved from 3.80 to 3.77% at tt and from 4.61 to 4.56% at ff_hot
 (``signoff run signoff/sulith.toml``), and the staircase's run needed a 50 us step limit so that the
 0.5 ms before each edge holds enough points.
+
+Threshold sink drawn as eight narrow fingers
+--------------------------------------------
+The clamp's threshold sink Mi was one W=16, L=0.15 device in the schematic and eight fingers of W=2
+in the drawn bias cell. LVS merges parallel devices, so it matched, but the narrow fingers fall in
+another model bin. At each corner's VNS and 1 V of drain, one W=16 device carries 73, 79 and 52 pA
+at tt, ss_cold and ff_hot, and eight W=2 fingers 209, 66 and 745 pA (single-device operating points
+in a scratch deck). With the fingers the clamp no longer bounded the amplifiers at ff_hot, each ran
+on Mp's zero-bias current at 2.28 nA with 10 pA of light, and the column drew 20.6 nA at ff_hot
+(idle bench, extracted core). Written finger by finger, the schematic gave the same 20.6 nA.
+
+Fix: every device that the layout draws as fingers or as a strip of units is now one instance a
+finger in the schematic, with its junction areas split as Magic extracts them (Mi, the floor
+sinks, Cm, Mp, Ml, the clamp replica, the Ib0 sink and the filter strips). Mi is three fingers of
+W=3.5 at L=1, where a finger follows the pA reference within about 20% over the corners (L=1.25
+and 1.5 carry more, not less). In the column Mi carries 49, 47 and 58 pA at tt, ss_cold and ff_hot,
+and the clamp stops each amplifier at 0.86, 0.78 and 1.09 nA with 100 nA of light and TE high
+(operating points of the idle bench, schematic). The column draws 2.87, 2.48 and 8.39 nA at 10 pA
+(idle bench, extracted core).
+
+Amplifier current at ff_hot bound by the clamp
+----------------------------------------------
+At ff_hot and 10 pA the lvt Mp units would carry 2.28 nA an amplifier on their zero-bias current,
+with Mb at 6 mV of Vsg (operating point of the idle bench with the drawn Mi, schematic). With Mi
+resized the clamp bounds it: Ml drops 36 mV, Mp's Vsg is reversed, and each amplifier runs at
+0.86 nA, against 0.27 nA at tt (idle bench operating points, schematic). The current is still set
+by the clamp and not by the light, but the clamp now follows the reference, so the column stays
+under 10 nA at ff_hot (8.39 nA, of which the core is 7.30 nA, idle bench, extracted core).

@@ -85,7 +85,7 @@ Bias cell
 ---------
 
 From the bottom of the cell up, the bias cell holds the substrate tap, the nfet row (the test
-inverter's nfet, the four floor sinks as eight fingers and Mi as eight fingers, with their gates
+inverter's nfet, the four floor sinks as eight fingers and Mi as three fingers, with their gates
 joined in poly above the strips), the Ib0 sink, the well on VS with the bias filter, and the VDD well
 with the clamp replica and the test inverter's pfet. Cb lies over the devices on met3 and met4.
 
@@ -142,7 +142,7 @@ Every size and count at the top of ``layout/core.py`` is copied from ``spice/rec
 ``spice/bias.sp`` and must follow them. The drawing derives its positions from them, but a few
 assumptions hold only for the present netlists: Mad is six devices at two per strip, Mp is two equal
 strips, the grid holds Cf, Ct and eleven Ca units, the Mfloor units are drawn as two fingers each and
-Mi as eight, the clamp replica runs three units to a strip, and the filter pair is one device to a
+Mi as three, the clamp replica runs three units to a strip, and the filter pair is one device to a
 strip. The script stops with a message when
 a change breaks one of these.
 

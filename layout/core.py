@@ -40,7 +40,7 @@ MTP = (0.42, 0.5)
 FILTER_WELL = "VS"           # well of the filter pair, its replica and the bypass
 MC = (2.0, 8.0)
 MC_UNITS = 8
-MI = (16.0, 0.15)
+MI = (10.5, 1.0)              # three fingers
 CB_SIDE = 26.0
 
 RECEPTORS = 8
@@ -589,7 +589,7 @@ def bias_cell(library):
         items += [(MFLOOR[1], None), "c"]
     mfl, mfl_gates, mfl_end = d.strip(3.6, top_n - floor_w, floor_w, items, "n")
     vns_y = d.comb(3.6 + SD, mfl_end - SD, top_n, "top", mfl_end + 0.45)
-    mi_fingers = 8
+    mi_fingers = 3
     mi_w = MI[0] / mi_fingers
     items = ["c"]
     for _ in range(mi_fingers):

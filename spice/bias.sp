@@ -13,12 +13,17 @@ xmb7 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xmb8 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AMPLIFIER FLOOR
-* Four sinks on the pA reference draw about 240 pA through Mb at tt, so each amplifier runs at
-* about 320 pA with 10 pA on every receptor, for the loop's speed with the larger Cf.
-xmfloor1 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmfloor2 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmfloor3 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmfloor4 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Four sinks on the pA reference, each drawn as two fingers of W=4, draw about 200 pA through Mb at
+* tt, so each amplifier runs at about 270 pA with 10 pA on every receptor, for the loop's speed with
+* the larger Cf.
+xmfloor1 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xmfloor2 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmfloor3 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmfloor4 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmfloor5 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmfloor6 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmfloor7 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmfloor8 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * BIAS FILTER
 * series pair at L=18 against the replica's L=3 at equal width. Narrow pfets do not follow 1/L here
@@ -29,20 +34,20 @@ xmfloor4 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 * filter by the same factor at ff_hot as at tt, so that junction is small beside the pair.
 * Two strips, VS | xmtb | VB | xmf1 | MIDF and VS | xmf2 | MIDF, because two L=18 gates do not fit the
 * cell in one. VB is drawn once; MIDF is contacted at both strip ends and joined in li.
-xmf1 VB GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmf2 VS GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf1 VB GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xmf2 VS GF MIDF VS sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.061 as=0.122 pd=0.71 ps=1.42
 * gate replica referenced to VS, so the pair opens exponentially while VB is above VS, as it is
 * after power-up
-xmfr GF GF VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfr GF GF VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.061 pd=1.42 ps=0.71
 * Ib0 sink, three unit devices in series for a third of the unit current
-xmfs1 GF VNS NF1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmfs2 NF1 VNS NF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmfs3 NF2 VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfs1 GF VNS NF1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.063 pd=1.42 ps=0.72
+xmfs2 NF1 VNS NF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.063 as=0.063 pd=0.72 ps=0.72
+xmfs3 NF2 VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.063 as=0.122 pd=0.72 ps=1.42
 
 * TEST BYPASS
 * long pfet shorts the filter while TE is high, so the amplifiers follow the test legs at once.
 * Its VB drain is the one of xmf1.
-xmtb VB TEB VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0 as=0.122 pd=0 ps=1.42
+xmtb VB TEB VS VS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xmti TEB TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp TEB TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -52,28 +57,34 @@ xmtp TEB TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 xcb VDD VB sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * CLAMP REPLICA
-* Eight Mp units in series carry the threshold sink's current. Three units gated by VC in each
-* receptor then stop its Ib at about 1.3 nA at tt, against 5 nA planned, which leaves more headroom.
-xmc1 VC VC C1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc2 C1 VC C2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc3 C2 VC C3 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc4 C3 VC C4 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc5 C4 VC C5 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc6 C5 VC C6 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc7 C6 VC C7 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc8 C7 VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* threshold sink, short so that the 1 pA unit reference gives tens of pA
-xmi VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* Eight Ml units in series carry the threshold sink's current, so the three units gated by VC in each
+* receptor stop its Ib at about 17 times that current.
+xmc1 VC VC C1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xmc2 C1 VC C2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.3 as=0.3 pd=2.3 ps=2.3
+xmc3 C2 VC C3 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xmc4 C3 VC C4 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xmc5 C4 VC C5 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.3 as=0.3 pd=2.3 ps=2.3
+xmc6 C5 VC C6 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xmc7 C6 VC C7 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xmc8 C7 VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.3 as=0.58 pd=2.3 ps=4.58
+* THRESHOLD SINK
+* Three fingers of W=3.5 at L=1 on the pA reference, about 49 pA at tt, so the three Ml units in each
+* receptor stop its Ib near 0.86 nA at tt, 0.78 nA at ss_cold and 1.1 nA at ff_hot. Near L=1 these
+* fingers track the reference within 20% over the corners, while fingers at L=0.15 carried 4.3 times
+* more at ff_hot than at tt and let the leakage of every Mp through.
+xmi1 VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=0.51 as=1.02 pd=3.79 ps=7.58
+xmi2 VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=0.51 as=0.51 pd=3.79 ps=3.79
+xmi3 VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=0.51 pd=7.58 ps=3.79
 
 * DIFFUSIONS ON THE SHARED NETS
 * Perimeters as drawn here, to be read back from the extracted netlist. A p+ diffusion in the well
 * on VS conducts about 1.1 pS/um to VS at ff_hot and carries no current while VB sits on VS.
 *   VB  xmf1/xmtb drain, p+ in the well on VS                1.42 um
 *   VS  xmb1..8 drains, p+ in wells on VDD                   8 x 4.58 um
-*   VS  xmfloor1..4 drains, n+ in the substrate              4 x 16.58 um
+*   VS  xmfloor1..8 drains, n+ in the substrate              8 x 4.29 um
 *   VS  xmf2 drain, xmtb and xmfr sources, p+ tied to their own well on VS
 *   VC  xmc1 drain, p+ in a well on VDD                      4.58 um
-*   VC  xmi drain, n+ in the substrate                       32.6 um
+*   VC  xmi1..3 drains, n+ in the substrate                  11.4 um
 * The receptors add their Mfb drains on VS (n+, 8 x 2.26 um) and only gates on VB and VC.
 
 .ends bias

@@ -8,29 +8,33 @@ xmfb VS VFB PD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 
 * L=16 at half the width keeps the gate area on PD and doubles gm/gds to about 440 for the loop gain
 xmn VO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Cm with the overlap of Mn. It damps a dim receptor under the clamped bias of a bright scene.
-xmcm VO PD VO VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two fingers of W=2 on one strip, every diffusion on VO.
+xmcm1 VO PD VO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmcm2 VO PD VO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 * ten units against eight in Mb, so k=1.25 for the loop's speed with the test mux on VO; equal units
-* because narrow pfets do not scale with W here
-xmp1 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp2 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp3 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp4 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp6 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp7 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp8 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp9 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp10 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* because narrow pfets do not scale with W here. Two strips of five, XP and XQ alternating, so every
+* inner diffusion is split between its two units.
+xmp1 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xmp2 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmp3 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmp4 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmp5 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmp6 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xmp7 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmp8 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmp9 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmp10 XQ VB XP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
 * Cascode on the clamp line, because Mp alone has a gm/gds near 200 and held the loop gain near 10.
 * Short, so Mp keeps 100 to 115 mV of Vsd below the clamp.
 xmpc VO VC XQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CURRENT LIMIT
-* Mp units gated by the clamp replica. Below the clamp they drop a few mV in triode; they saturate
-* at about 1.3 nA at tt.
-xml1 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml2 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml3 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Units of the clamp replica, drawn on one strip, gated by VC. Below the clamp they drop a few mV in
+* triode. They saturate at about 0.86 nA at tt, and at ff_hot they hold each Ib near 0.9 nA, where
+* the zero-bias current of Mp alone would give 2.3 nA.
+xml1 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xml2 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xml3 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * ADAPTIVE ELEMENT
 * Every pfet here sits in one well on VO. With the well on VDD the body effect left the replica
@@ -43,20 +47,20 @@ xml3 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 * uncontacted 0.42 x 0.3 um diffusion split between the two devices (ad 0.063, pd 0.72 each); M2
 * and M4 join two strips through a contacted end diffusion on each (ad 0.122, pd 1.42 each). The VO
 * end is shared with the replica and the VFB end with xmw1, each between two gates.
-xmad1 VO GAD M1 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0 as=0.063 pd=0.42 ps=0.72
+xmad1 VO GAD M1 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.061 as=0.063 pd=0.71 ps=0.72
 xmad2 M1 GAD M2 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.063 as=0.122 pd=0.72 ps=1.42
 xmad3 M2 GAD MID VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.063 pd=1.42 ps=0.72
 xmad4 MID GAD M4 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.063 as=0.122 pd=0.72 ps=1.42
 xmad5 M4 GAD M5 VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.063 pd=1.42 ps=0.72
-xmad6 M5 GAD VFB VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.063 as=0.122 pd=0.72 ps=1.0
+xmad6 M5 GAD VFB VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.063 as=0.061 pd=0.72 ps=0.71
 * gate replica, holds GAD a fixed Vsg below VO; equal width because narrow pfets do not scale with W
-xmar GAD GAD VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmar GAD GAD VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.061 pd=1.42 ps=0.71
 * unit sink on the pA reference
 xmas GAD VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Weak diode for large rising steps, where the pair saturates: test entry from the dark raises every
 * photocurrent by 11 e-folds. Its gate on VFB over the well on VO is capacitance beside Cf, so L=1
-* keeps it near 1.2 fF. The drain shares the VFB diffusion of xmad6 and carries only its gate edge.
-xmw1 VFB VFB VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.122 pd=0.42 ps=1.42
+* keeps it near 1.2 fF. The drain shares the VFB diffusion of xmad6, split between the two.
+xmw1 VFB VFB VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.061 as=0.122 pd=0.71 ps=1.42
 
 * CAPACITIVE DIVIDER
 * One 7 um square MIM unit for Cf (about 100 fF, against the junction on VFB at ff_hot) and eleven
