@@ -65,11 +65,13 @@ let i_slowbias_na = -reference*1e9
 let i_testport_na = -testport*1e9
 let i_logic_na = -logic*1e9
 let i_split_sum_na = i_core_na+i_slowbias_na+i_testport_na+i_logic_na
+let split_error_pct = 100*abs(i_split_sum_na-i_vdd_na)/i_vdd_na
 print i_vdd_na
 print i_core_na
 print i_slowbias_na
 print i_testport_na
 print i_logic_na
 print i_split_sum_na
+print split_error_pct
 .endc
 .end

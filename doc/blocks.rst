@@ -21,14 +21,15 @@ We read from this run:
 
 - Mad agrees within 0.1% and the filter within 3% between gmin 1e-16 and 1e-18, so the
   simulations' gmin of 1e-16 does not set them.
-- Rising, tau_a is 105 ms at tt, 84 ms at ss_cold and 39 ms at ff_hot. Falling, it is 26,
-  22 and 12 ms, so the falling direction misses the 25 ms budget at ff_hot and the 30 ms floor at
+- Rising, tau_a is 127 ms at tt, 99 ms at ss_cold and 42 ms at ff_hot. Falling, it is 30,
+  25 and 13 ms, so the falling direction misses the 25 ms budget at ff_hot and the 30 ms floor at
   tt. Mad is six L=12 devices on three strips, as drawn, and its two contacted inner nodes cost
   about 1 ms at ff_hot against the four-device stack of the schematic before the layout. The well and the gates of Mad both follow VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)),
   which saturates on a rising step and grows exponentially on a falling one.
-- At ff_hot the forward-biased VFB diffusion adds about 2.8 pS to the falling conductance. A copy of
-  the element without its sidewall still gave 21 ms falling at ff_hot (scratch copy of this run).
-- tau_f is 0.85, 0.72 and 0.32 s on Cb alone at tt, ss_cold and ff_hot. In the core the Mp gates
+- At ff_hot the forward-biased VFB diffusion adds to the falling conductance (about 2.8 pS while the
+  schematic lumped the shared VFB diffusion on xmad6). A copy of the element without its sidewall
+  still gave 21 ms falling at ff_hot (scratch copy of this run).
+- tau_f is 1.04, 0.87 and 0.41 s on Cb alone at tt, ss_cold and ff_hot. In the core the Mp gates
   add to it (next run).
 - VB starts within 0.1 uV of VS (``f0``) at every corner, since the filter sits in its own well on VS.
 
@@ -52,27 +53,28 @@ the offset of the bias filter in mV and ``vsg_mb`` the Vsg of Mb in mV.
 
 We read from this run:
 
-- VS - PD at 120 nA is 0.48 V at ss_cold (1.62 V), and more at the other corners, so Mfb stays
+- VS - PD at 120 nA is 0.49 V at ss_cold (1.62 V), and more at the other corners, so Mfb stays
   saturated with a wide margin over the 150 mV that it needs.
-- The least Vds of Mn is 0.56 V (10 pA at ff_70C_1v62). At 10 pA Mp keeps 85 to 150 mV of Vsd below
-  the cascode. From 1 nA up the limiter sets the current and Mp drops under 55 mV in triode, while
-  the cascode keeps at least 0.31 V (120 nA at ss_cold).
-- Mp's gm/gds is 10 to 47 at 10 pA and under 4 at the clamp, so the cascode carries the gain.
-- VB sits within 3.4 uV of VS at every level and corner.
-- The clamp holds the amplifier current at 0.83 to 1.35 nA from 1 nA up.
-- At 10 pA the amplifier current is 0.32 nA at tt and 0.26 nA at ss_cold, but 1.00 nA at ff_hot and
-  0.71 nA at ff_70C_1v62. There the eight units of Mb carry the column's 0.35 to 0.40 nA at a Vsg
-  of only 6 to 7 mV, below UT, so Mb is far from saturation while Mp is saturated.
+- The least Vds of Mn is 0.57 V (10 pA at ff_70C_1v62). At 10 pA Mp keeps 89 to 137 mV of Vsd below
+  the cascode. From 1 nA up the limiter sets the current and Mp drops under 48 mV in triode, while
+  the cascode keeps at least 0.33 V (120 nA at ss_cold).
+- Mp's gm/gds is 11 to 38 at 10 pA and under 2.5 at the clamp, so the cascode carries the gain.
+- VB sits within 3.3 uV of VS at every level and corner.
+- The clamp holds the amplifier current at 0.76 to 1.09 nA from 1 nA up.
+- At 10 pA the amplifier current is 0.26 nA at tt and 0.22 nA at ss_cold, but 0.86 nA at ff_hot and
+  0.77 nA at ff_70C_1v62. There the eight units of Mb carry the column's current at a Vsg of only
+  6 mV, below UT, so Mb is far from saturation while Mp is saturated.
 
 Mb is not what sets the current at ff. One lvt unit carries 0.22 nA at ff and 70 C with its gate on
-its source and 0.1 V across it, four times its share of the column's current at 10 pA. In the core
-Mp sits at a Vsg of -25 mV, because the limiter drops 32 mV, and still carries 0.10 nA a unit
-(scratch operating point of the core at ff_hot and 10 pA). With its gate at VDD the same unit carries
-86 pA. VB cannot rise above VDD, so a level shift that kept Mb's drain below its gate would take at
-most 14% off the amplifier current, and more floor current would only add to it. Below about 1 nA a
-receptor's amplifier at ff_hot runs on Mp's own leakage. It costs supply current at ff_hot (8.7 nA
-for the core in the dark) and speeds the loop there, and no row is judged on it, so we leave it.
-Only an Mp unit of higher threshold would remove it.
+its source and 0.1 V across it, four times its share of the column's current at 10 pA, and without
+the clamp the ten units of Mp give each amplifier 2.3 nA (operating point of the idle bench at
+ff_hot with the threshold sink drawn as eight narrow fingers). The clamp bounds it. The limiter
+drops 36 mV, so Mp sits at a reversed Vsg and each amplifier runs at 0.86 nA. With its gate at VDD
+one unit still carries 86 pA. VB cannot rise above VDD, so a level shift that kept Mb's drain below
+its gate would take at most 14% off the amplifier current, and more floor current would only add to
+it. It costs supply current at ff_hot (7.6 nA for the core in the dark) and speeds the loop there.
+The supply_corners row holds the column under 10 nA at every corner. Only an Mp unit of higher
+threshold would remove the leakage.
 
 Dark start-up
 -------------
@@ -84,10 +86,10 @@ for 10 s.
 We read from this run:
 
 - The pA reference starts at every corner (``vns_10s`` is its running value), and VB settles onto VS.
-- In the dark the amplifier floor sets each amplifier's current, so the outputs settle at 0.41 to
-  0.53 V within 3 s and drift by at most 0.15 mV/s after 10 s.
-- The whole core draws 2.7 nA at tt and 2.3 nA at ss_cold in the dark, and 8.7 nA at ff_hot, where
-  Mp's own leakage gives each amplifier about 1 nA (see the headroom run).
+- In the dark the amplifier floor sets each amplifier's current, so the outputs settle at 0.40 to
+  0.52 V within 3 s and drift by at most 0.04 mV/s after 10 s.
+- The whole core draws 2.3 nA at tt and 1.9 nA at ss_cold in the dark, and 7.6 nA at ff_hot, where
+  the clamp holds each amplifier near 0.9 nA against Mp's own leakage (see the headroom run).
 
 Bias filter in the core
 -----------------------
@@ -99,9 +101,9 @@ and relaxes onto VS through the filter. ``tau_f_s`` is read between 0.8 and 1.6 
 
 We read from this run:
 
-- tau_f is 1.41 s at tt, 1.21 s at ss_cold and 0.58 s at ff_hot. Against tau_a from the slow-element
-  run (105, 84 and 39 ms rising, 26, 22 and 12 ms falling) that is 13.4, 14.3 and 14.8 times the
-  rising and 54, 55 and 47 times the falling time constant.
+- tau_f is 1.67 s at tt, 1.40 s at ss_cold and 0.74 s at ff_hot. Against tau_a from the slow-element
+  run (127, 99 and 42 ms rising, 30, 25 and 13 ms falling) that is 13.1, 14.2 and 17.8 times the
+  rising and 56, 55 and 57 times the falling time constant.
 - With the pair at L=12.8 and the replica at L=4 tau_f was 0.89, 0.90 and 0.40 s, only 8.5 times
   tau_a at tt. Neither length scales as 1/L at W=0.42 um: the pair at L=16 and 18 gave 1.20 and
   1.32 times the old tau_f at tt, and a replica at L=2 gave almost nothing at ss_cold (scratch copies of
@@ -143,8 +145,8 @@ ratio Cf over everything on VFB. The figures are read 0.95 ms after the step.
 
 .. include:: blocks/loop_gain.rst
 
-- LG is 30.5 at tt, 33.4 at ss_cold and 29.2 at ff_hot, against the 12 that the test step needs.
-- The output step is 47 to 48 mV against the 51 mV of Ct/Cf times 0.4 V.
+- LG is 30.8 at tt, 33.8 at ss_cold and 28.5 at ff_hot, against the 12 that the test step needs.
+- The output step is 48 to 49 mV against the 51 mV of Ct/Cf times 0.4 V.
 
 Noise at two gmin values
 ------------------------

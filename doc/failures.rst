@@ -438,3 +438,17 @@ resized the clamp bounds it: Ml drops 36 mV, Mp's Vsg is reversed, and each ampl
 0.86 nA, against 0.27 nA at tt (idle bench operating points, schematic). The current is still set
 by the clamp and not by the light, but the clamp now follows the reference, so the column stays
 under 10 nA at ff_hot (8.39 nA, of which the core is 7.30 nA, idle bench, extracted core).
+
+Shared diffusions lumped on one device
+--------------------------------------
+The schematic gave a diffusion shared by two devices to one of them (xmad6 ps=1.0 with xmw1 pd=0.42
+on VFB, xmf1 ad=0.122 pd=1.42 with xmtb pd=0 on VB), while Magic splits it between the two (0.061
+and 0.71 um each). The kit's junction current does not follow the summed perimeter: at ff_hot and
+0.1 V of reverse bias a pfet drain (W=0.42) adds 8 fA at pd=0.71, 26 fA at 1.0 and 51 fA at 1.42,
+and nothing at 0.42 (single-device operating points, scratch deck). At that bias the schematic's
+VFB junction therefore carried 1.6 times and its VB junction 3 times the current of the drawn ones. With the split as drawn the
+slow-element block run gives tau_a 127, 99 and 42 ms rising at tt, ss_cold and ff_hot (105, 84 and
+39 ms before) and 30, 25 and 13 ms falling (26, 22 and 12 ms), and the bias filter block run gives
+tau_f 1.67, 1.40 and 0.74 s (1.41, 1.21 and 0.58 s). Runs with one file reverted at a time place
+the tau_a change in the receptor's lines and the tau_f change in the bias block's. The column benches
+run on the extracted core, which always had the split, so their figures do not move with it.

@@ -28,7 +28,7 @@ xmfloor8 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.2
 * BIAS FILTER
 * series pair at L=18 against the replica's L=3 at equal width. Narrow pfets do not follow 1/L here
 * (L=2 to 4 carry the same current at ss_cold), so the pair was lengthened as well and the ratio
-* read in the column: tau_f is 1.2 to 1.4 s at tt and ss_cold and 0.6 s at ff_hot.
+* read in the column: tau_f is 1.4 to 1.7 s at tt and ss_cold and 0.74 s at ff_hot.
 * The pair, its replica and the bypass switch share one well on VS. A p+ diffusion on VB is then a
 * junction to VS and never a current into VB from a well on VDD. Lengthening the pair slowed the
 * filter by the same factor at ff_hot as at tt, so that junction is small beside the pair.
@@ -53,7 +53,7 @@ xmtp TEB TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 
 * HOLD CAPACITOR
 * 1.38 pF to VDD, so supply noise is not amplified at VB. With the junction on VB the filter
-* conducts about twice as much at ff_hot as at tt, and this size keeps tau_f near 0.6 s there.
+* conducts about twice as much at ff_hot as at tt, and this size keeps tau_f near 0.7 s there.
 xcb VDD VB sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * CLAMP REPLICA
