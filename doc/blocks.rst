@@ -156,7 +156,7 @@ without the logic, at gmin 1e-13 and 1e-16.
 
 .. include:: blocks/noise_gmin.rst
 
-- The ratio to the shot noise is 1.38 to 1.43 at 1e-16 and 1.41 to 1.43 at 1e-13, within 4% at each
+- The ratio to the shot noise is 1.40 to 1.46 at 1e-16 and 1.37 to 1.44 at 1e-13, within 3% at each
   corner, so the bench's gmin does not decide the noise row.
 - The -3 dB corner moves by up to 6% between the two values, and the ratio is normalised to it.
 
