@@ -53,28 +53,29 @@ the offset of the bias filter in mV and ``vsg_mb`` the Vsg of Mb in mV.
 
 We read from this run:
 
-- VS - PD at 120 nA is 0.49 V at ss_cold (1.62 V), and more at the other corners, so Mfb stays
+- VS - PD at 120 nA is 0.48 V at ss_cold (1.62 V), and more at the other corners, so Mfb stays
   saturated with a wide margin over the 150 mV that it needs.
-- The least Vds of Mn is 0.57 V (10 pA at ff_70C_1v62). At 10 pA Mp keeps 89 to 137 mV of Vsd below
-  the cascode. From 1 nA up the limiter sets the current and Mp drops under 48 mV in triode, while
-  the cascode keeps at least 0.33 V (120 nA at ss_cold).
-- Mp's gm/gds is 11 to 38 at 10 pA and under 2.5 at the clamp, so the cascode carries the gain.
-- VB sits within 3.3 uV of VS at every level and corner.
-- The clamp holds the amplifier current at 0.76 to 1.09 nA from 1 nA up.
-- At 10 pA the amplifier current is 0.26 nA at tt and 0.22 nA at ss_cold, but 0.86 nA at ff_hot and
-  0.77 nA at ff_70C_1v62. There the eight units of Mb carry the column's current at a Vsg of only
-  6 mV, below UT, so Mb is far from saturation while Mp is saturated.
+- The least Vds of Mn is 0.56 V (10 pA at ff_70C_1v62). At 10 pA Mp keeps 86 to 153 mV of Vsd below
+  the cascode. From 1 nA up the limiter sets the current and Mp drops under 55 mV in triode, while
+  the cascode keeps at least 0.31 V (120 nA at ss_cold).
+- Mp's gm/gds is 10 to 49 at 10 pA and under 4 at the clamp, so the cascode carries the gain.
+- VB sits within 3.6 uV of VS at every level and corner.
+- The clamp holds the amplifier current at 0.84 to 1.35 nA from 1 nA up.
+- At 10 pA the amplifier current is 0.29 nA at tt and 0.24 nA at ss_cold, but 1.00 nA at ff_hot and
+  0.72 nA at ff_70C_1v62. There the eight units of Mb carry the column's 0.35 to 0.40 nA at a Vsg
+  of only 6 to 7 mV, below UT, so Mb is far from saturation while Mp is saturated.
 
 Mb is not what sets the current at ff. One lvt unit carries 0.22 nA at ff and 70 C with its gate on
-its source and 0.1 V across it, four times its share of the column's current at 10 pA, and without
-the clamp the ten units of Mp give each amplifier 2.3 nA (operating point of the idle bench at
-ff_hot with the threshold sink drawn as eight narrow fingers). The clamp bounds it. The limiter
-drops 36 mV, so Mp sits at a reversed Vsg and each amplifier runs at 0.86 nA. With its gate at VDD
-one unit still carries 86 pA. VB cannot rise above VDD, so a level shift that kept Mb's drain below
-its gate would take at most 14% off the amplifier current, and more floor current would only add to
-it. It costs supply current at ff_hot (7.6 nA for the core in the dark) and speeds the loop there.
-The supply_corners row holds the column under 10 nA at every corner. Only an Mp unit of higher
-threshold would remove the leakage.
+its source and 0.1 V across it, four times its share of the column's current at 10 pA. In the core
+Mp sits at a Vsg of -25 mV, because the limiter drops 32 mV, and still carries 0.10 nA a unit
+(scratch operating point of the core at ff_hot and 10 pA). With its gate at VDD the same unit carries
+86 pA. VB cannot rise above VDD, so a level shift that kept Mb's drain below its gate would take at
+most 14% off the amplifier current, and more floor current would only add to it. Below about 1 nA a
+receptor's amplifier at ff_hot runs on Mp's own leakage, up to the clamp, which holds it near 1 nA.
+Without the clamp it would be 2.3 nA (operating point of the idle bench with the threshold sink
+drawn as eight narrow fingers). It costs supply current at ff_hot (8.7 nA for the core in the dark)
+and speeds the loop there. The column stays under 10 nA at ff_hot (9.5 nA, idle bench, extracted
+core), which the supply_corners row checks. Only an Mp unit of higher threshold would remove it.
 
 Dark start-up
 -------------
@@ -87,9 +88,9 @@ We read from this run:
 
 - The pA reference starts at every corner (``vns_10s`` is its running value), and VB settles onto VS.
 - In the dark the amplifier floor sets each amplifier's current, so the outputs settle at 0.40 to
-  0.52 V within 3 s and drift by at most 0.04 mV/s after 10 s.
-- The whole core draws 2.3 nA at tt and 1.9 nA at ss_cold in the dark, and 7.6 nA at ff_hot, where
-  the clamp holds each amplifier near 0.9 nA against Mp's own leakage (see the headroom run).
+  0.52 V within 3 s and drift by at most 0.06 mV/s after 10 s.
+- The whole core draws 2.4 nA at tt and 2.0 nA at ss_cold in the dark, and 8.7 nA at ff_hot, where
+  Mp's own leakage gives each amplifier about 1 nA (see the headroom run).
 
 Bias filter in the core
 -----------------------
@@ -101,14 +102,14 @@ and relaxes onto VS through the filter. ``tau_f_s`` is read between 0.8 and 1.6 
 
 We read from this run:
 
-- tau_f is 1.67 s at tt, 1.40 s at ss_cold and 0.74 s at ff_hot. Against tau_a from the slow-element
-  run (127, 99 and 42 ms rising, 30, 25 and 13 ms falling) that is 13.1, 14.2 and 17.8 times the
+- tau_f is 1.67 s at tt, 1.41 s at ss_cold and 0.75 s at ff_hot. Against tau_a from the slow-element
+  run (127, 99 and 42 ms rising, 30, 25 and 13 ms falling) that is 13.1, 14.2 and 17.9 times the
   rising and 56, 55 and 57 times the falling time constant.
 - With the pair at L=12.8 and the replica at L=4 tau_f was 0.89, 0.90 and 0.40 s, only 8.5 times
   tau_a at tt. Neither length scales as 1/L at W=0.42 um: the pair at L=16 and 18 gave 1.20 and
   1.32 times the old tau_f at tt, and a replica at L=2 gave almost nothing at ss_cold (scratch copies of
   this run). The pair at L=18 with the replica at L=3 slowed the filter by 1.53, 1.30 and 1.52 times.
-- The filter holds VB within 2.3 uV of VS at every corner before the kick.
+- The filter holds VB within 4.8 uV of VS at every corner before the kick.
 - After a supply ramp the outputs at 3 s are 2.1 mV from their adapted level at tt, 1.9 mV at
   ss_cold and under 0.01 mV at ff_hot (ramp bench, schematic), well inside the 25 mV budget.
 - A 20% step on the brightest receptor of the column bench's scene moves the others by at most
@@ -145,7 +146,7 @@ ratio Cf over everything on VFB. The figures are read 0.95 ms after the step.
 
 .. include:: blocks/loop_gain.rst
 
-- LG is 30.8 at tt, 33.8 at ss_cold and 28.5 at ff_hot, against the 12 that the test step needs.
+- LG is 30.4 at tt, 33.3 at ss_cold and 29.1 at ff_hot, against the 12 that the test step needs.
 - The output step is 48 to 49 mV against the 51 mV of Ct/Cf times 0.4 V.
 
 Noise at two gmin values
@@ -156,9 +157,9 @@ without the logic, at gmin 1e-13 and 1e-16.
 
 .. include:: blocks/noise_gmin.rst
 
-- The ratio to the shot noise is 1.40 to 1.46 at 1e-16 and 1.37 to 1.44 at 1e-13, within 3% at each
+- The ratio to the shot noise is 1.38 to 1.42 at 1e-16 and 1.38 to 1.47 at 1e-13, within 5% at each
   corner, so the bench's gmin does not decide the noise row.
-- The -3 dB corner moves by up to 6% between the two values, and the ratio is normalised to it.
+- The -3 dB corner moves by up to 5% between the two values, and the ratio is normalised to it.
 
 Crossings
 ---------

@@ -87,15 +87,15 @@ the two stretch rows gate nothing.
 
 The supply row is judged at tt, as the specification sets it, and the project's row supply_corners
 holds the same limit at every corner. At ff_hot the lvt load units would carry about 0.2 nA each at
-zero gate drive, so every amplifier runs at the clamp's 0.86 nA and the column draws 8.4 nA (idle
+zero gate drive, so every amplifier runs at the clamp, near 1 nA, and the column draws 9.5 nA (idle
 bench, extracted core). The idle bench prints the split of that figure:
 
 =========  ===========  ==========  ==========  ==========  =========
 Corner     Column (nA)  Core (nA)   slowbias    Test port   Logic
 =========  ===========  ==========  ==========  ==========  =========
-tt         2.87         2.46        0.34        0.023       0.045
-ss_cold    2.48         2.08        0.38        0.011       0.011
-ff_hot     8.39         7.30        0.39        0.14        0.56
+tt         3.12         2.71        0.34        0.023       0.045
+ss_cold    2.60         2.20        0.38        0.011       0.011
+ff_hot     9.53         8.44        0.39        0.14        0.56
 =========  ===========  ==========  ==========  ==========  =========
 
 Typical curves

@@ -422,22 +422,30 @@ on Mp's zero-bias current at 2.28 nA with 10 pA of light, and the column drew 20
 (idle bench, extracted core). Written finger by finger, the schematic gave the same 20.6 nA.
 
 Fix: every device that the layout draws as fingers or as a strip of units is now one instance a
-finger in the schematic, with its junction areas split as Magic extracts them (Mi, the floor
-sinks, Cm, Mp, Ml, the clamp replica, the Ib0 sink and the filter strips). Mi is three fingers of
-W=3.5 at L=1, where a finger follows the pA reference within about 20% over the corners (L=1.25
-and 1.5 carry more, not less). In the column Mi carries 49, 47 and 58 pA at tt, ss_cold and ff_hot,
-and the clamp stops each amplifier at 0.86, 0.78 and 1.09 nA with 100 nA of light and TE high
-(operating points of the idle bench, schematic). The column draws 2.87, 2.48 and 8.39 nA at 10 pA
-(idle bench, extracted core).
+finger in the schematic, with its junction areas split as Magic extracts them (the floor sinks, Cm,
+Mp, Ml, the clamp replica, the Ib0 sink and the filter strips). Mi is drawn as the schematic had it,
+one W=16 finger, lying along the nfet row with its gate contacted at one end. In that bin the sink
+carries less at ff_hot than at tt, and fingers of W=7 and 8 behave the same, while W=3 to 5 at
+L=0.15 carry three times more (single-device operating points). The clamp then stops each
+amplifier at 1.29, 1.00 and 1.35 nA at tt, ss_cold and ff_hot with 100 nA of light and TE high
+(operating points of the idle bench, schematic), and the column draws 3.12, 2.60 and 9.53 nA at
+10 pA (idle bench, extracted core).
+
+A first fix drew Mi as three fingers of W=3.5 at L=1, which follow the reference within 20% over
+the corners. It held the column at 8.39 nA at ff_hot, but stopped the amplifiers at 0.86 nA at tt,
+so at 100 pA every amplifier was already clamped. The planted fault that shorts the bias filter
+then read at most 0.575 V/e-fold at tt, 0.535 at ss_cold and 0.530 at ff_hot, and no corner caught
+it (step bench with the fault applied, extracted core). With the W=16 sink the fault reads 0.630
+V/e-fold at tt and 100 pA (step bench at tt with the fault applied, extracted core).
 
 Amplifier current at ff_hot bound by the clamp
 ----------------------------------------------
 At ff_hot and 10 pA the lvt Mp units would carry 2.28 nA an amplifier on their zero-bias current,
-with Mb at 6 mV of Vsg (operating point of the idle bench with the drawn Mi, schematic). With Mi
-resized the clamp bounds it: Ml drops 36 mV, Mp's Vsg is reversed, and each amplifier runs at
-0.86 nA, against 0.27 nA at tt (idle bench operating points, schematic). The current is still set
-by the clamp and not by the light, but the clamp now follows the reference, so the column stays
-under 10 nA at ff_hot (8.39 nA, of which the core is 7.30 nA, idle bench, extracted core).
+with Mb at 6 mV of Vsg (operating point of the idle bench with the threshold sink drawn as eight
+narrow fingers, schematic). With the sink as drawn now the clamp bounds it. Ml drops 32 mV, Mp's
+Vsg is reversed, and each amplifier runs at 1.00 nA, against 0.29 nA at tt (idle bench operating
+points, schematic). The current is set by the clamp and not by the light, and the column draws
+9.53 nA at ff_hot, of which the core is 8.44 nA (idle bench, extracted core).
 
 Shared diffusions lumped on one device
 --------------------------------------

@@ -85,9 +85,11 @@ Bias cell
 ---------
 
 From the bottom of the cell up, the bias cell holds the substrate tap, the nfet row (the test
-inverter's nfet, the four floor sinks as eight fingers and Mi as three fingers, with their gates
-joined in poly above the strips), the Ib0 sink, the well on VS with the bias filter, and the VDD well
-with the clamp replica and the test inverter's pfet. Cb lies over the devices on met3 and met4.
+inverter's nfet, the four floor sinks as eight fingers with their gates joined in poly above the
+strip, and Mi as one W=16 um finger lying along the row), the Ib0 sink, the well on VS with the bias
+filter, and the VDD well with the clamp replica and the test inverter's pfet. Cb lies over the
+devices on met3 and met4. Mi lies along the row because its finger is wider than the row is high,
+and fingers narrow enough to stand in it fall in another model bin.
 
 The filter pair's two L=18 um gates do not fit the cell in one strip, so xmf1 and xmf2 sit one to a
 strip on two strips under one shared poly column, which carries the GF pad above the upper strip.
@@ -142,9 +144,8 @@ Every size and count at the top of ``layout/core.py`` is copied from ``spice/rec
 ``spice/bias.sp`` and must follow them. The drawing derives its positions from them, but a few
 assumptions hold only for the present netlists: Mad is six devices at two per strip, Mp is two equal
 strips, the grid holds Cf, Ct and eleven Ca units, the Mfloor units are drawn as two fingers each and
-Mi as three, the clamp replica runs three units to a strip, and the filter pair is one device to a
-strip. The script stops with a message when
-a change breaks one of these.
+Mi as one finger along the row, the clamp replica runs three units to a strip, and the filter pair
+is one device to a strip. The script stops with a message when a change breaks one of these.
 
 Results
 -------

@@ -40,7 +40,7 @@ MTP = (0.42, 0.5)
 FILTER_WELL = "VS"           # well of the filter pair, its replica and the bypass
 MC = (2.0, 8.0)
 MC_UNITS = 8
-MI = (10.5, 1.0)              # three fingers
+MI = (16.0, 0.15)             # one finger along the nfet row
 CB_SIDE = 26.0
 
 RECEPTORS = 8
@@ -589,18 +589,37 @@ def bias_cell(library):
         items += [(MFLOOR[1], None), "c"]
     mfl, mfl_gates, mfl_end = d.strip(3.6, top_n - floor_w, floor_w, items, "n")
     vns_y = d.comb(3.6 + SD, mfl_end - SD, top_n, "top", mfl_end + 0.45)
-    mi_fingers = 3
-    mi_w = MI[0] / mi_fingers
-    items = ["c"]
-    for _ in range(mi_fingers):
-        items += [(MI[1], None), "c"]
-    mi_x = mfl_end + 1.27
-    mi, mi_gates, mi_end = d.strip(mi_x, top_n - mi_w, mi_w, items, "n")
-    d.comb(mi_x + SD, mi_end - SD, top_n, "top", mi_end + 0.45)
     d.via(mfl_end + 0.45, vns_y, LI, MET1)
-    d.via(mi_end + 0.45, vns_y, LI, MET1)
     d.hwire(MET1, mfl_end + 0.45, RAILS["VNS"][0], vns_y, 0.2)
     d.via(RAILS["VNS"][0], vns_y, MET1, MET2)
+
+    # Mi lies along the row as one wide finger, source below the gate and drain above, because a
+    # W=16 um finger does not fit the row's height and narrower fingers are another model bin
+    mi_x, mi_y = mfl_end + 1.27, top_n - floor_w
+    mi_end = mi_x + MI[0]
+    if mi_end > RAILS["VSS"][0] - 1.0:
+        raise SystemExit("layout/core.py: Mi does not fit the bias cell's nfet row")
+    gate_y = mi_y + SD
+    drain_y = gate_y + MI[1]
+    d.rect(DIFF, mi_x, mi_y, mi_end, drain_y + SD)
+    d.rect(NSDM, mi_x - IMPLANT, mi_y - IMPLANT, mi_end + IMPLANT, drain_y + SD + IMPLANT)
+    count = int((MI[0] - SD) / CONT_PITCH + 1e-6) + 1
+    first = mi_x + MI[0] / 2 - (count - 1) * CONT_PITCH / 2
+    last = first + (count - 1) * CONT_PITCH
+    for row_y in (mi_y + SD / 2, drain_y + SD / 2):
+        for index in range(count):
+            d.box(LICON, first + index * CONT_PITCH, row_y, CONT, CONT)
+        d.rect(LI, first - CONT / 2 - 0.08, row_y - CONT / 2, last + CONT / 2 + 0.08, row_y + CONT / 2)
+
+    # gate contacted beyond the left end, joined in li to the floor sinks' gate contact
+    pad_x, pad_y = mi_x - 0.5, gate_y + MI[1] / 2
+    d.rect(POLY, pad_x, gate_y, mi_end + ENDCAP, drain_y)
+    d.box(POLY, pad_x, pad_y, 0.33, 0.33)
+    d.box(LICON, pad_x, pad_y, CONT, CONT)
+    d.box(NPC, pad_x, pad_y, CONT + 0.2, CONT + 0.2)
+    d.box(LI, pad_x, pad_y, 0.33, 0.33)
+    d.vwire(LI, pad_x, pad_y, vns_y, 0.17)
+    d.rect(LI, mfl_end + 0.45 - 0.165, vns_y - 0.165, pad_x + 0.085, vns_y + 0.165)
 
     # sources down to the tap, drains up to their rail
     def fingers_to_rail(contacts, width, bus_y, rail):
@@ -614,7 +633,13 @@ def bias_cell(library):
         d.via(RAILS[rail][0], bus_y, MET1, MET2)
 
     fingers_to_rail(mfl, floor_w, vs_y, "VS")
-    fingers_to_rail(mi, mi_w, vc_y, "VC")
+    straps = [first + index * (last - first) / 3 for index in range(4)]
+    for cx in straps:
+        d.vwire(LI, cx, mi_y + SD / 2, tap_y, 0.17)
+        d.vwire(LI, cx, drain_y + SD / 2, vc_y, 0.17)
+        d.via(cx, vc_y, LI, MET1)
+    d.hwire(MET1, straps[0], RAILS["VC"][0], vc_y, 0.2)
+    d.via(RAILS["VC"][0], vc_y, MET1, MET2)
 
     d.vwire(LI, mti[0], top_n - 0.3, tap_y, 0.17)
     to_rail(d, "TE", mti_gates[0][0], mti_gates[0][1])

@@ -14,7 +14,7 @@ xmb8 VS VS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 
 * AMPLIFIER FLOOR
 * Four sinks on the pA reference, each drawn as two fingers of W=4, draw about 200 pA through Mb at
-* tt, so each amplifier runs at about 270 pA with 10 pA on every receptor, for the loop's speed with
+* tt, so each amplifier runs at about 290 pA with 10 pA on every receptor, for the loop's speed with
 * the larger Cf.
 xmfloor1 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xmfloor2 VS VNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
@@ -68,13 +68,11 @@ xmc6 C5 VC C6 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.3 as=0.58 pd=2.3 ps=4.58
 xmc7 C6 VC C7 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.3 pd=4.58 ps=2.3
 xmc8 C7 VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.3 as=0.58 pd=2.3 ps=4.58
 * THRESHOLD SINK
-* Three fingers of W=3.5 at L=1 on the pA reference, about 49 pA at tt, so the three Ml units in each
-* receptor stop its Ib near 0.86 nA at tt, 0.78 nA at ss_cold and 1.1 nA at ff_hot. Near L=1 these
-* fingers track the reference within 20% over the corners, while fingers at L=0.15 carried 4.3 times
-* more at ff_hot than at tt and let the leakage of every Mp through.
-xmi1 VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=0.51 as=1.02 pd=3.79 ps=7.58
-xmi2 VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=0.51 as=0.51 pd=3.79 ps=3.79
-xmi3 VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=0.51 pd=7.58 ps=3.79
+* One W=16 finger at L=0.15, drawn along the nfet row. About 76 pA at tt, so the three Ml units in
+* each receptor stop its Ib at 1.3 nA at tt, 1.0 nA at ss_cold and 1.35 nA at ff_hot. In this bin
+* the sink carries less at ff_hot than at tt, which holds the amplifiers near 1 nA there against
+* the leakage of every Mp. Fingers of W=2 to 5 at L=0.15 carry three to four times more at ff_hot.
+xmi1 VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * DIFFUSIONS ON THE SHARED NETS
 * Perimeters as drawn here, to be read back from the extracted netlist. A p+ diffusion in the well
@@ -84,7 +82,7 @@ xmi3 VC VNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.02 as=0.51 pd=7.58 ps
 *   VS  xmfloor1..8 drains, n+ in the substrate              8 x 4.29 um
 *   VS  xmf2 drain, xmtb and xmfr sources, p+ tied to their own well on VS
 *   VC  xmc1 drain, p+ in a well on VDD                      4.58 um
-*   VC  xmi1..3 drains, n+ in the substrate                  11.4 um
+*   VC  xmi1 drain, n+ in the substrate                      32.58 um
 * The receptors add their Mfb drains on VS (n+, 8 x 2.26 um) and only gates on VB and VC.
 
 .ends bias

@@ -30,7 +30,7 @@ xmpc VO VC XQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * CURRENT LIMIT
 * Units of the clamp replica, drawn on one strip, gated by VC. Below the clamp they drop a few mV in
-* triode. They saturate at about 0.86 nA at tt, and at ff_hot they hold each Ib near 0.9 nA, where
+* triode. They saturate at about 1.3 nA at tt, and at ff_hot they hold each Ib near 1.0 nA, where
 * the zero-bias current of Mp alone would give 2.3 nA.
 xml1 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.29 pd=4.58 ps=2.29
 xml2 XP VC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.29 as=0.29 pd=2.29 ps=2.29
