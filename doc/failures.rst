@@ -500,3 +500,53 @@ a command bench that exits non-zero as a run with no value, so a fault aimed at 
 logic_bench was not counted as caught, for this patch nor for the reset-polarity one
 (``signoff run signoff/sulith.toml --only faults``). Fix: both faults are judged by run.sh itself,
 as [[fault]] entries with its command and the text it prints on a failure count.
+
+Threshold sink drawn as eight narrow fingers
+--------------------------------------------
+The clamp's threshold sink Mi was one W=16, L=0.15 device in the schematic and eight fingers of W=2
+in the drawn bias cell. LVS merges parallel devices, so it matched, but the narrow fingers fall in
+another model bin. At each corner's VNS and 1 V of drain, one W=16 device carries 73, 79 and 52 pA
+at tt, ss_cold and ff_hot, and eight W=2 fingers 209, 66 and 745 pA (single-device operating points
+in a scratch deck). With the fingers the clamp no longer bounded the amplifiers at ff_hot, each ran
+on Mp's zero-bias current at 2.28 nA with 10 pA of light, and the column drew 20.6 nA at ff_hot
+(idle bench, extracted core). Written finger by finger, the schematic gave the same 20.6 nA.
+
+Fix: every device that the layout draws as fingers or as a strip of units is now one instance a
+finger in the schematic, with its junction areas split as Magic extracts them (the floor sinks, Cm,
+Mp, Ml, the clamp replica, the Ib0 sink and the filter strips). Mi is drawn as the schematic had it,
+one W=16 finger, lying along the nfet row with its gate contacted at one end. In that bin the sink
+carries less at ff_hot than at tt, and fingers of W=7 and 8 behave the same, while W=3 to 5 at
+L=0.15 carry three times more (single-device operating points). The clamp then stops each
+amplifier at 1.29, 1.00 and 1.35 nA at tt, ss_cold and ff_hot with 100 nA of light and TE high
+(operating points of the idle bench, schematic), and the column draws 3.12, 2.60 and 9.53 nA at
+10 pA (idle bench, extracted core).
+
+A first fix drew Mi as three fingers of W=3.5 at L=1, which follow the reference within 20% over
+the corners. It held the column at 8.39 nA at ff_hot, but stopped the amplifiers at 0.86 nA at tt,
+so at 100 pA every amplifier was already clamped. The planted fault that shorts the bias filter
+then read at most 0.575 V/e-fold at tt, 0.535 at ss_cold and 0.530 at ff_hot, and no corner caught
+it (step bench with the fault applied, extracted core). With the W=16 sink the fault reads 0.630
+V/e-fold at tt and 100 pA (step bench at tt with the fault applied, extracted core).
+
+Amplifier current at ff_hot bound by the clamp
+----------------------------------------------
+At ff_hot and 10 pA the lvt Mp units would carry 2.28 nA an amplifier on their zero-bias current,
+with Mb at 6 mV of Vsg (operating point of the idle bench with the threshold sink drawn as eight
+narrow fingers, schematic). With the sink as drawn now the clamp bounds it. Ml drops 32 mV, Mp's
+Vsg is reversed, and each amplifier runs at 1.00 nA, against 0.29 nA at tt (idle bench operating
+points, schematic). The current is set by the clamp and not by the light, and the column draws
+9.53 nA at ff_hot, of which the core is 8.44 nA (idle bench, extracted core).
+
+Shared diffusions lumped on one device
+--------------------------------------
+The schematic gave a diffusion shared by two devices to one of them (xmad6 ps=1.0 with xmw1 pd=0.42
+on VFB, xmf1 ad=0.122 pd=1.42 with xmtb pd=0 on VB), while Magic splits it between the two (0.061
+and 0.71 um each). The kit's junction current does not follow the summed perimeter: at ff_hot and
+0.1 V of reverse bias a pfet drain (W=0.42) adds 8 fA at pd=0.71, 26 fA at 1.0 and 51 fA at 1.42,
+and nothing at 0.42 (single-device operating points, scratch deck). At that bias the schematic's
+VFB junction therefore carried 1.6 times and its VB junction 3 times the current of the drawn ones. With the split as drawn the
+slow-element block run gives tau_a 127, 99 and 42 ms rising at tt, ss_cold and ff_hot (105, 84 and
+39 ms before) and 30, 25 and 13 ms falling (26, 22 and 12 ms), and the bias filter block run gives
+tau_f 1.67, 1.40 and 0.74 s (1.41, 1.21 and 0.58 s). Runs with one file reverted at a time place
+the tau_a change in the receptor's lines and the tau_f change in the bias block's. The column benches
+run on the extracted core, which always had the split, so their figures do not move with it.
