@@ -22,6 +22,8 @@ MAD = (0.42, 12.0)
 MAD_UNITS = 6                # in series, two to a strip, three strips
 MAR = (0.42, 2.0)
 MAS = (0.42, 8.0)
+MCG = (4.0, 8.0)             # gate hold capacitor on GAD, nfet fingers
+MCG_FINGERS = 2
 MW = (0.42, 1.0)
 MIM_UNIT = 2.5               # Ct, and every unit of Cf and Ca
 CF_UNITS = 8
@@ -581,6 +583,25 @@ def receptor(library):
     d.hwire(MET1, vs_cells[0], max(vs_cells[-1], RAILS["VS"][0]), vs_bus, 0.2)
     d.via(RAILS["VS"][0], vs_bus, MET1, MET2)
     d.well(left_tap - 0.205, lower_y, tap_right, mb_y + MP[0], "VDD")
+
+    # GATE HOLD CAPACITOR
+    # Two nfet fingers from GAD to VSS above the VDD well. On a falling VO the replica turns off and
+    # only its sink discharges GAD, so the pair's gates lag VO and the pair does not open faster
+    # falling than rising.
+    hold_y = vs_bus + 0.6
+    items = ["c"]
+    for _ in range(MCG_FINGERS):
+        items += [(MCG[1], "top"), "c"]
+    hold, hold_gates, _ = d.strip(3.0, hold_y, MCG[0], items, "n", ["VSS"] * (MCG_FINGERS + 1))
+    for cx in hold:
+        d.via(cx, hold_y + MCG[0] / 2, LI, MET1)
+    d.hwire(MET1, hold[0], RAILS["VSS"][0], hold_y + MCG[0] / 2, 0.2)
+    d.via(RAILS["VSS"][0], hold_y + MCG[0] / 2, MET1, MET2)
+    pad_y = hold_gates[0][1]
+    d.hwire(LI, hold_gates[0][0], hold_gates[-1][0], pad_y, 0.17)
+    d.via(hold_gates[-1][0], pad_y, LI, MET2)
+    d.hwire(MET2, hold_gates[-1][0], gad_x, pad_y, 0.2)
+    d.vwire(MET2, gad_x, comb_y, pad_y, 0.2)
 
     # MIM GRID
     # Every top plate is on VFB. Cf's plate carries VO, so no VO wiring runs beside a VFB plate, and
