@@ -72,10 +72,11 @@ xmad6 M5 GAD VFB VO sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.063 as=0.061 pd=0.7
 xmar GAD GAD VO VO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.061 pd=1.42 ps=0.71
 * unit sink on the pA reference
 xmas GAD VNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Gate hold capacitor, 64 um2 of nfet gate to VSS in two fingers. GAD follows a falling VO only
+* Gate hold capacitor, 32 um2 of nfet gate to VSS in two fingers. GAD follows a falling VO only
 * as fast as xmas discharges it, so the pair keeps near its rising conductance on a falling step.
-xmcg1 VSS GAD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xmcg2 VSS GAD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.58 as=1.16 pd=4.29 ps=8.58
+* Twice the area held GAD better but stalled the noise bench's operating point at ff_hot.
+xmcg1 VSS GAD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmcg2 VSS GAD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.29 as=0.58 pd=2.29 ps=4.58
 * Weak diode for large rising steps, where the pair saturates: test entry from the dark raises every
 * photocurrent by 11 e-folds. Its gate on VFB over the well on VO is capacitance beside Cf, so L=1
 * keeps it near 1.2 fF. The drain shares the VFB diffusion of xmad6, split between the two.
