@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers with no part in it, who worked concrete cases
 through it and reported only faults they could show. A second review of the plan added two cases
 (R1 and R2), and a second round, which read the first cut's netlists and waveforms, added findings 12
-to 20. The table keeps each finding, what the design does about it and the run that covers it.
+to 20. A third round, which read the drawn and extracted core, added findings 21 to 36 (last
+table). Each table keeps the finding, what the design does about it and the run that covers it.
 Figures are from the schematic unless the row says otherwise.
 "Open" means the covering run exists but the figure is not met yet, or the run is not built yet; both
 are listed in ``signoff/pending``.
@@ -169,3 +170,132 @@ are listed in ``signoff/pending``.
      - Confirmed at 0.16 V/e-fold in the first cut and kept as the project's own row
        ``transient_gain_dim``. The amplifier floor of finding 15 fixed it.
      - ``step`` at ibg = 1 pA.
+
+Third round: the drawn core
+---------------------------
+
+A third round read the signed-off design as drawn and extracted, ran it in scenes outside the
+locked rows (a bright spot, 100 Hz flicker, supply ripple, a falling-first step), and read the
+model, the logic bench and the datasheet on cases they were not built on. Figures here are from
+``signoff run signoff/sulith.toml`` on the extracted core unless the row says otherwise. Findings
+26 to 28, 32, 33, 35 and 36 belong to the scenes and the drawn column that come next; their benches
+and rows are not built yet, so those rows name the run that will cover them and say that it has not
+been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - No light shield: 18.4 um2 of each VO well, the p+ on VFB and Mad's inner nodes lay bare, and a
+       bare VO well collecting at the photodiode's density killed the receptor above about 28 nA.
+     - serious
+     - A continuous met5 shield over the core, on VDD over the bias cell (VB, VS, the filter and Cb)
+       and on VSS over the dummy rows and the receptor cells, with its one gap over bare substrate.
+       Over the receptor cells the Ca plate on met3 already lies between met5 and the VB rail and the
+       Mp gates, and a VDD band there only coupled 29.2 fF from VFB to VDD, so it is on VSS.
+     - Row ``bare_junction``: 0 of 7681 um2 bare (``shield`` bench, layout). DRC and LVS of the
+       shielded core (``signoff run signoff/core.toml``).
+   * - 22
+     - The clamp's threshold sink Mi was one W=16 device in the schematic and eight W=2 fingers in
+       the layout; the column drew 20.6 nA at ff_hot extracted against 9.6 nA on the schematic.
+     - serious
+     - Every drawn finger is an instance in the schematic, with its junctions split as drawn. Mi is
+       now drawn as the one W=16 finger that the schematic names, because fingers of W=2 to 5 carry
+       3 to 3.6 times more at ff_hot than at tt.
+     - Row ``supply_corners``: 3.12, 2.59 and 9.54 nA at tt, ss_cold and ff_hot (idle bench); the
+       schematic and the extracted core agree.
+   * - 23
+     - Ct was a 2.5 um square and Cf a 7 um unit, so Ct/Cf moved by 4.5% over dw while the row and
+       the production window used different references.
+     - moderate
+     - Ct, Cf and Ca are one 2.5 um unit (one, eight and 80 units), so Ct/Cf is 1/8 at every dw, and
+       the testmode bench and the datasheet's window both use 1/8.
+     - ``testmode`` at three corners against 1/8: 6.3 to 7.9%.
+   * - 24
+     - Each Mb unit was a lone gate while the Mp units sat five to a strip without end dummies.
+     - moderate
+     - Three strips of seven L=4 gates in each receptor cell: two hold five Mp units between end
+       dummies, and the Mb unit sits in the middle of the third among dummies.
+     - Each unit's neighbours are listed in ``doc/layout.rst``; LVS of the core.
+   * - 25
+     - Both the step bench and the model bench fell only after a rise. A falling step from the
+       adapted level read 0.310 V/e-fold at tt and 10 pA, and the model missed it by 7.3%.
+     - moderate
+     - The step bench starts four runs from their own operating points (all eight down, all eight
+       up, receptor 0 down, receptor 0 up) and the model bench takes the same stimulus. The falling
+       step then showed 43.4% overshoot at ff_hot and 100 nA, from the adaptive element opening
+       exponentially below VFB. A gate hold capacitor on GAD fixed it (design-failure notes).
+     - ``step`` at three corners: gain 0.293 to 0.526 V/e-fold, overshoot at most 9.8%;
+       ``model``: 6.5 to 9.2%.
+   * - 26
+     - A bright spot (x100 on one receptor from 10 pA) moved the other seven by up to 183 mV at 0.5 s,
+       settling to 61.6 mV at 4 s.
+     - serious (for the array)
+     - Planned: small-signal tau_a within its budget, tau_f at least 20 times it, and the filter's
+       large-signal opening kept for start-up only.
+     - Bench ``bright``, the project's row ``crosstalk_bright``: not yet run.
+   * - 27
+     - Under 30% 100 Hz flicker every adapted level rose by about 21 mV at tt and ff_hot.
+     - moderate
+     - Planned: an adaptive element with equal conductance for VO above and below VFB. The gate hold
+       capacitor removes part of the asymmetry on large falls.
+     - Bench ``flicker``, the project's row ``flicker_shift``: not yet run.
+   * - 28
+     - 10 mV on VDD at 100 Hz gave 3.5 mV at VO (9 dB) at tt.
+     - moderate
+     - See 35.
+     - Bench ``ripple``, the project's row ``supply_rejection``: not yet run.
+   * - 29
+     - The logic bench passed a binary counter with the same decode, and its script exited 0 with
+       failures counted.
+     - moderate
+     - The bench checks one flop change per SEL edge and no third EN during an edge, on the RTL and
+       the netlist, and run.sh exits 1 on a non-zero count.
+     - Planted fault ``fault_binary_counter``, caught (4022 failures, ``signoff run``'s faults check).
+   * - 30
+     - Pending items quoted schematic figures and named one corner where more missed.
+     - minor
+     - Every pending item gives the extracted figure and every corner that misses.
+     - ``signoff/pending``.
+   * - 31
+     - The production procedure lacked the TE and SEL levels, SEL's least low time, IREF's compliance
+       and TSTEP's tolerance.
+     - minor
+     - The datasheet gives them, from testmode runs at the tester's levels.
+     - ``make tester`` (``doc/blocks/tester.rst``).
+   * - 32
+     - The first bright-spot budget sat near its own settled part (about 64 mV at tt).
+     - serious
+     - Planned: the row limits the peak above the level settled at 4 s, and the settled shift is
+       printed.
+     - Bench ``bright``: not yet run.
+   * - 33
+     - Junctions across the slow elements conduct one way: the filter's p+ on VB in its well on VS,
+       and the p+ on VFB in Mad's well on VO.
+     - serious
+     - Planned: the VB-end and VFB-end devices in wells on their own nets, with those wells' leakage
+       counted. Not changed yet.
+     - Benches ``bright`` and ``flicker`` at ff_hot: not yet run.
+   * - 34
+     - The supply at every corner includes the logic's kit cells, which leak far more at ff_hot.
+     - serious (for supply_corners)
+     - The idle bench prints the split into core, slowbias, test port and logic. The logic draws
+       0.56 nA at ff_hot, 12 times its tt figure in SPICE, so it stays on VDD.
+     - Idle bench at three corners (row ``supply_split`` checks that the split adds up).
+   * - 35
+     - The rejection budget did not follow from its reason; VB must follow VDD within 0.25 mV.
+     - moderate
+     - The shield over the bias cell is on VDD. VB's coupling to other nets is still 14% of Cb,
+       mostly the rails beside it and the Ca plates above it (``signoff/pending``).
+     - Bench ``ripple``: not yet run.
+   * - 36
+     - The stock sky130hd platform puts supply stripes and pins on met5, where the shield must run.
+     - moderate
+     - Planned: the logic routed up to met4 with its stripes and pins on met4.
+     - The column macro's DRC and LVS: not yet run.

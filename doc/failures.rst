@@ -467,7 +467,36 @@ exponentially as VO falls below VFB, and the VFB junction in the well on VO is f
 the output recovers fastest when the excursion is largest. The overshoot is read against the
 exponential that fits the 5 to 12 ms window, and that envelope, extrapolated back to the step,
 reads about 80 mV where the output reached 111 mV. The cause is the one recorded under "Adaptation four
-times faster on falling steps". Open: no change of the circuit was made here.
+times faster on falling steps".
+
+On the schematic at ff_hot and 100 nA (scratch step deck with VFB and GAD probed) VO - GAD stayed
+within 5 mV of its 320 mV while VO fell, so the pair's gates followed VO at once through their own
+capacitance over the well on VO. Fix: a gate hold capacitor (xmcg1 and xmcg2, nfet gate from GAD to
+VSS) makes GAD follow a falling VO only as fast as the 1 pA sink xmas discharges it, while a rising
+VO still pulls GAD up at once through the replica. On the schematic at ff_hot the falling-first
+overshoot at 100 nA read 38.1% without it and 9.6% with 32 um2, and at 10 pA the lowest gain of the
+row read 0.263 with 32 um2 and 0.277 with 64 um2, against 0.250 on the extracted core without it.
+With 32 um2 the extracted core reads 7.1% at 100 nA and 9.8% at 10 pA (step bench at ff_hot). The
+two notes below give what set the size.
+
+Noise bench lost its operating point with the larger hold capacitor
+--------------------------------------------------------------------
+With 64 um2 on GAD the noise bench read 436 times the shot noise at ff_hot on the extracted core
+(signoff run signoff/sulith.toml). The operating point of its .noise analysis failed gmin and source
+stepping and came from ngspice's transient fallback, which leaves the fA nodes unsettled; the bias
+filter's Ib0 sink then dominated the output noise. The same deck read 1.41 on the schematic, and an
+explicit op before the analysis gave sane node voltages, so the circuit is not at fault. Raising
+itl1 and gminsteps did not help. Fix: 32 um2, at which the extracted core reads 1.46 at ff_hot
+(noise bench), while the falling-first overshoot stays under 10%.
+
+Test step read too early with the hold capacitor
+-------------------------------------------------
+With GAD held, the pair's gate capacitance over the well on VO loads VO, so the test loop settles
+more slowly. At ss_cold the extracted core read 15.1% low 0.5 ms after the TSTEP edge without the
+hold capacitor, 19.9% with 16 um2 and 21.4% with 64 um2 (testmode bench), while the same waveforms
+read 5.0, 6.8 and 7.3% 1 ms after the edge: the step was still settling with a time constant near
+0.25 ms, and the droop from adaptation is smaller with GAD held. Fix: the tester reads each step
+1 ms after its edge and lowers TSTEP 1.5 ms after it, which adds 4 ms to the test.
 
 Model missed the falling-first step
 -----------------------------------
