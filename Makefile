@@ -5,7 +5,7 @@ LOCKED = $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sizing logic logic-bench flow model staircase datasheet layout layout-png sim test pytest signoff blocks crossings clean
+.PHONY: all sizing logic logic-bench flow model staircase datasheet layout layout-png sim test pytest signoff blocks crossings tester clean
 
 all: sizing logic model
 
@@ -125,6 +125,27 @@ doc/blocks/crossings.rst: benches/crossings.toml signoff/sulith.toml $(NETLISTS)
 		test -s build/crossings/$$corner/spec/table.md || { cat build/crossings.$$corner.log; exit 1; }; \
 		$(PYTHON) tools/md_table.py build/crossings/$$corner/spec/table.md --title $$corner \
 			--source "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic --corner $$corner" >> $@.part; \
+		echo >> $@.part; \
+	done
+	mv $@.part $@
+
+# TESTER TOLERANCES
+# The testmode bench at the tester's logic levels, at IREF 20% off and at both ends of the TSTEP
+# range, extracted core, outside CI. Each table gives the worst corner of its condition.
+TESTER_CONDITIONS = logic_low=0.2,logic_drop=0.3 iref=8e-9 iref=1.2e-8 tstep=0.3 tstep=0.5
+
+tester: doc/blocks/tester.rst
+
+doc/blocks/tester.rst: benches/testmode.sp benches/rig.sp signoff/sulith.toml $(NETLISTS) tools/md_table.py build/logic/test_ctrl.spice
+	mkdir -p doc/blocks
+	rm -f $@.part
+	for condition in $(TESTER_CONDITIONS); do \
+		at="--at $$(echo $$condition | sed 's/,/ --at /g')"; \
+		$(SIGNOFF) sim signoff/sulith.toml testmode --corner tt,ss_cold,ff_hot $$at --out build/tester/$$condition > build/tester.$$condition.log 2>&1; \
+		test -s build/tester/$$condition/spec/table.md || { cat build/tester.$$condition.log; exit 1; }; \
+		$(PYTHON) tools/md_table.py build/tester/$$condition/spec/table.md --title "$$condition" \
+			--view "drawn core extracted, test port schematic" \
+			--source "signoff sim signoff/sulith.toml testmode --corner tt,ss_cold,ff_hot $$at" >> $@.part; \
 		echo >> $@.part; \
 	done
 	mv $@.part $@

@@ -23,12 +23,13 @@ cvo7 VO7 0 10f
 
 * TESTER
 * Pins are driven through 1 kohm with 2 pF of pin and probe; IREF is a 10 nA source with 2 pF.
+.param iref=10n
 rte TEDRV TE 1k
 cte TE 0 2p
 rsel SELDRV SEL 1k
 csel SEL 0 2p
 rtstep TSTEPDRV TSTEP 1k
 ctstep TSTEP 0 2p
-iiref 0 IREF 10n
+iiref 0 IREF {iref}
 ciref IREF 0 2p
 caout AOUT 0 10p

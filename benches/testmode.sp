@@ -5,6 +5,9 @@
 
 .param vdd=1.8
 .param tstep=0.4
+* tester logic levels: low at logic_low, high at logic_drop below VDD
+.param logic_low=0
+.param logic_drop=0
 vdd VDD 0 {vdd}
 
 * LIGHT
@@ -21,9 +24,9 @@ vl7 L7 0 1e-6
 * TESTER
 * TE rises at 1 ms and the tester waits 100 ms. Receptor k gets its TSTEP step at 101 + 3k ms, read
 * 1 ms later, TSTEP falls 1.5 ms after the step, and SEL pulses 0.5 ms after that.
-vte TEDRV 0 pwl(0 0 1m 0 1.000001m {vdd})
+vte TEDRV 0 pwl(0 {logic_low} 1m {logic_low} 1.000001m {vdd-logic_drop})
 vtstep TSTEPDRV 0 pwl(0 0 101m 0 101.0001m {tstep} 102.5m {tstep} 102.5001m 0 104m 0 104.0001m {tstep} 105.5m {tstep} 105.5001m 0 107m 0 107.0001m {tstep} 108.5m {tstep} 108.5001m 0 110m 0 110.0001m {tstep} 111.5m {tstep} 111.5001m 0 113m 0 113.0001m {tstep} 114.5m {tstep} 114.5001m 0 116m 0 116.0001m {tstep} 117.5m {tstep} 117.5001m 0 119m 0 119.0001m {tstep} 120.5m {tstep} 120.5001m 0 122m 0 122.0001m {tstep} 123.5m {tstep} 123.5001m 0)
-vsel SELDRV 0 pwl(0 0 103m 0 103.000001m {vdd} 103.00005m {vdd} 103.000051m 0 106m 0 106.000001m {vdd} 106.00005m {vdd} 106.000051m 0 109m 0 109.000001m {vdd} 109.00005m {vdd} 109.000051m 0 112m 0 112.000001m {vdd} 112.00005m {vdd} 112.000051m 0 115m 0 115.000001m {vdd} 115.00005m {vdd} 115.000051m 0 118m 0 118.000001m {vdd} 118.00005m {vdd} 118.000051m 0 121m 0 121.000001m {vdd} 121.00005m {vdd} 121.000051m 0 124m 0 124.000001m {vdd} 124.00005m {vdd} 124.000051m 0)
+vsel SELDRV 0 pwl(0 {logic_low} 103m {logic_low} 103.000001m {vdd-logic_drop} 103.00005m {vdd-logic_drop} 103.000051m {logic_low} 106m {logic_low} 106.000001m {vdd-logic_drop} 106.00005m {vdd-logic_drop} 106.000051m {logic_low} 109m {logic_low} 109.000001m {vdd-logic_drop} 109.00005m {vdd-logic_drop} 109.000051m {logic_low} 112m {logic_low} 112.000001m {vdd-logic_drop} 112.00005m {vdd-logic_drop} 112.000051m {logic_low} 115m {logic_low} 115.000001m {vdd-logic_drop} 115.00005m {vdd-logic_drop} 115.000051m {logic_low} 118m {logic_low} 118.000001m {vdd-logic_drop} 118.00005m {vdd-logic_drop} 118.000051m {logic_low} 121m {logic_low} 121.000001m {vdd-logic_drop} 121.00005m {vdd-logic_drop} 121.000051m {logic_low} 124m {logic_low} 124.000001m {vdd-logic_drop} 124.00005m {vdd-logic_drop} 124.000051m {logic_low})
 
 * Ct over Cf as drawn: one MIM unit against eight of the same shape, so dw cancels and the tester
 * uses the same ratio.
@@ -35,6 +38,9 @@ set wr_vecnames
 tran 10u 125m 0 50u
 * waveforms for the datasheet's plot
 wrdata testmode.dat v(aout) v(te) v(sel) v(tstep)
+* IREF's voltage, for the tester's compliance
+meas tran v_iref find v(iref) at=100m
+print v_iref
 meas tran before0 find v(aout) at=101m
 meas tran after0 find v(aout) at=102m
 meas tran before1 find v(aout) at=104m

@@ -60,7 +60,9 @@ From the bottom of the cell up, the devices are the substrate tap, the nfet row 
 Mfb, Mn and Mas, with their gate pads on the PD bus), the well on VO with the adaptive element, and
 the VDD well. In the VDD well the two Mp strips share an XQ bus between them and have their XP
 contacts below the lower strip and above the upper one. Above them come the cascode and Ml in one
-row, the well tap, and the strip that holds this cell's Mb unit.
+row, the well tap, and the strip that holds this cell's Mb unit. The gate hold capacitor (two nfet
+fingers of W=2, L=8 um from GAD to VSS) sits above the VDD well under the MIM grid, and GAD reaches
+it on a met2 run at the x of Mas's drain.
 
 The MIM grid fills the cell above the devices. Every top plate is on VFB.
 
@@ -172,16 +174,18 @@ Fingers
 
 These devices are drawn as several fingers side by side on one strip:
 
-=========================  =============  =======  ========
-Device                     Finger W (um)  L (um)   Fingers
-=========================  =============  =======  ========
-Cm (xmcm)                  2              0.5      2
-Floor sinks (xmfloor1-4)   4              0.5      8, two a unit
-Mi (xmi)                   2              0.15     8
-=========================  =============  =======  ========
+=============================  =============  =======  ========
+Device                         Finger W (um)  L (um)   Fingers
+=============================  =============  =======  ========
+Cm (xmcm1, xmcm2)              2              0.5      2
+Gate hold (xmcg1, xmcg2)       2              8        2
+Floor sinks (xmfloor1-8)       4              0.5      8, two a unit
+=============================  =============  =======  ========
 
-The schematics still name each of these as one wide device. Mp, Ml, Mb, the clamp replica and the
-series stacks are drawn as separate units, one instance each.
+The schematics name each finger as its own instance, with the diffusion between two fingers split
+between them as Magic extracts it. Mi is one W=16 um finger. Mp, Ml, Mb, the mirror dummies, the
+clamp replica and the series stacks are drawn as separate units on shared strips, one instance each,
+with their shared diffusions split the same way.
 
 Bias cell
 ---------
