@@ -21,9 +21,12 @@ We read from this run:
 
 - Mad agrees within 0.1% and the filter within 3% between gmin 1e-16 and 1e-18, so the
   simulations' gmin of 1e-16 does not set them.
-- Rising, tau_a is 127 ms at tt, 99 ms at ss_cold and 42 ms at ff_hot. Falling, it is 30,
-  25 and 13 ms, so the falling direction misses the 25 ms budget at ff_hot and the 30 ms floor at
-  tt. Mad is six L=12 devices on three strips, as drawn, and its two contacted inner nodes cost
+- Rising, tau_a is 138 ms at tt, 108 ms at ss_cold and 45 ms at ff_hot. Falling, it is 33,
+  28 and 15 ms, so the falling direction misses the 25 ms budget at ff_hot and the rising one the
+  120 ms ceiling at tt. Before the gate hold capacitor on GAD the same run read 127, 99 and 42 ms
+  rising and 30, 25 and 13 ms falling: the capacitor slows the first milliseconds of a fall, which
+  the chord over the first e-fold only partly sees, and the step bench's falling-first step shows
+  the larger effect (design-failure notes). Mad is six L=12 devices on three strips, as drawn, and its two contacted inner nodes cost
   about 1 ms at ff_hot against the four-device stack of the schematic before the layout. The well and the gates of Mad both follow VO, so its current is I0 (1 - exp(-(VO - VFB)/UT)),
   which saturates on a rising step and grows exponentially on a falling one.
 - At ff_hot the forward-biased VFB diffusion adds to the falling conductance (about 2.8 pS while the
@@ -182,3 +185,12 @@ We read from this run:
   against 2.9 nA at ss_cold. The supply row is judged at tt, but this crossing comes close to its
   10 nA because of the lvt Mp units' leakage (headroom run above), and it is listed as open.
 
+Tester tolerances
+-----------------
+``make tester`` repeats the testmode bench on the extracted core at tt, ss_cold and ff_hot with TE
+and SEL driven between 0.2 V and VDD - 0.3 V, with IREF 20% low and 20% high, and with TSTEP at 0.3
+and 0.5 V. Each table gives the worst corner of its condition. The nominal bench reads at most 7.9%
+(signoff run), and none of these conditions moves the worst error by more than 0.3 points, so the
+datasheet's production window holds with these tester tolerances.
+
+.. include:: blocks/tester.rst

@@ -3,9 +3,9 @@ Sulith photoreceptor column
 
 Sulith is a column of eight adaptive logarithmic photoreceptors for an always-on vision sensor, on
 SKY130 at 1.8 V. Each receptor turns its photocurrent into a voltage that follows the logarithm of
-the light, with a transient gain of 0.33 to 0.53 V per e-fold (sign-off table below) for changes
+the light, with a transient gain of 0.29 to 0.53 V per e-fold (sign-off table below) for changes
 faster than about 0.1 s, and a slow adaptation that removes the background. The amplifiers are
-biased by a mirror of the column's own summed photocurrent, so the column draws about 3.6 nA in a
+biased by a mirror of the column's own summed photocurrent, so the column draws about 3.1 nA in a
 scene of 10 pA per receptor at tt (idle bench, in the sign-off run of the table below) and speeds up
 as the light grows. A test port lets a production tester check each receptor's transient gain
 without light.
@@ -80,8 +80,9 @@ The table is the one that ``signoff run signoff/sulith.toml`` wrote for this ver
 the schematic" because slowbias, the test port and the logic stay schematics in the column runs;
 the core in those runs is extracted, as the rows' own words say. The model row compares the model
 with the extracted core, the logic rows come from Icarus on the RTL and on the synthesised netlist,
-and the flow rows from the routed test logic in OpenROAD. The last row is the project's own, and
-the two stretch rows gate nothing.
+and the flow rows from the routed test logic in OpenROAD. The last four rows are the project's own
+(the uniform 1 pA scene, the shield's bare junction area, the supply at every corner and a check
+that the idle bench's split adds up), and the two stretch rows gate nothing.
 
 .. include:: datasheet_table.rst
 
@@ -94,8 +95,8 @@ bench, extracted core). The idle bench prints the split of that figure:
 Corner     Column (nA)  Core (nA)   slowbias    Test port   Logic
 =========  ===========  ==========  ==========  ==========  =========
 tt         3.12         2.71        0.34        0.023       0.045
-ss_cold    2.60         2.20        0.38        0.011       0.011
-ff_hot     9.53         8.44        0.39        0.14        0.56
+ss_cold    2.59         2.20        0.38        0.011       0.011
+ff_hot     9.54         8.45        0.39        0.14        0.56
 =========  ===========  ==========  ==========  ==========  =========
 
 Typical curves
@@ -114,7 +115,7 @@ bench (``make sim``, extracted).
 
 Frequency response of receptor 0 to light modulated on it alone at 10 pA
 (``signoff sim signoff/sulith.toml ac --corner CORNER``, extracted). The upper -3 dB corners are
-474 to 1289 Hz over the corners (bandwidth row of the sign-off table).
+387 to 894 Hz over the corners (bandwidth row of the sign-off table).
 
 .. image:: frequency_response.png
 
@@ -156,28 +157,47 @@ The photodiodes are dark, and the test legs replace the light with about 100 pA 
 
    - read AOUT (V_before);
    - raise TSTEP from VSS to 0.4 V with an edge of 1 us or less;
-   - read AOUT 0.5 ms after the edge (V_after);
-   - lower TSTEP 1 ms after the edge, and wait 1 ms;
+   - read AOUT 1 ms after the edge (V_after);
+   - lower TSTEP 1.5 ms after the edge, and wait 0.5 ms;
    - pulse SEL high for 50 ns or more to select receptor k + 1, and wait 1 ms.
 
    After the eighth SEL pulse receptor 0 is selected again. SEL must never move while TSTEP is
    high.
 5. Lower TE. The counter resets, every mux switch opens, the buffer powers down and AOUT floats.
 
+The tester's pins must meet these conditions:
+
+==========  ==============================================================================
+Pin         Condition
+==========  ==============================================================================
+TE, SEL     low at most 0.2 V, high at least VDD - 0.3 V; edges of 1 us or less
+SEL         high and low for 50 ns or more (10 MHz, the clock of the logic's timing runs)
+IREF        10 nA within 20%, from a source that holds its current between 0 and 0.6 V; the
+            pin sits at 0.26 V at ff_hot, 0.33 V at tt and 0.38 V at ss_cold
+TSTEP       0 to 0.5 V; the step scales with TSTEP, so its error enters the reading one to one
+            and the prediction must use the level actually applied
+==========  ==============================================================================
+
+The levels, the IREF tolerance and the TSTEP range were each run with the testmode bench at the
+three corners (``make tester``, ``doc/blocks/tester.rst``), and none moved the worst error by more
+than 0.3 points. The IREF voltages come from the same bench at nominal conditions.
+
 Each receptor passes when its step V_after - V_before lies within 20% of the prediction
 -(Ct/Cf) x 0.4 V = -50.0 mV, that is between -40.0 and -60.0 mV. Ct is one MIM unit and Cf eight
-of the same shape, so Ct/Cf is 1/8 at every process corner. The testmode bench (``signoff sim
-signoff/sulith.toml testmode`` at each corner, schematic test port, extracted core) read:
+of the same shape, so Ct/Cf is 1/8 at every process corner. The testmode bench (``make datasheet``,
+``signoff sim signoff/sulith.toml ac testmode --corner CORNER``, schematic test port, extracted
+core) read:
 
 =========  ===================  ==================  ======================
 Corner     V_before             Step                Error against 1/8
 =========  ===================  ==================  ======================
-tt         1.043 to 1.055 V     -47.4 mV            5.3%
-ss_cold    1.219 to 1.231 V     -41.7 mV            16.6%
-ff_hot     0.741 V              -44.6 mV            10.8 to 10.9%
+tt         1.041 to 1.051 V     -46.8 mV            6.3 to 6.4%
+ss_cold    1.229 to 1.239 V     -46.3 to -46.4 mV   7.2 to 7.4%
+ff_hot     0.717 to 0.736 V     -46.0 to -46.6 mV   6.8 to 7.9%
 =========  ===================  ==================  ======================
 
-V_before falls by about 1.5 mV from one receptor to the next as the selected output settles, so
-only the step is judged. The step is Ct/Cf of TSTEP, so a fault in the divider moves it directly (Cf
-at half its area would double it), and a wrong selection reads about 100% because the selected
-output does not move. The test takes about 125 ms.
+V_before moves by up to 20 mV from one receptor to the next as the selected output settles, so
+only the step is judged. The step is read 1 ms after the edge because the loop in test mode settles
+with a time constant near 0.25 ms at ss_cold. The step is Ct/Cf of TSTEP, so a fault in the divider
+moves it directly (Cf at half its area would double it), and a wrong selection reads about 100%
+because the selected output does not move. The test takes about 125 ms.

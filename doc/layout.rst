@@ -24,7 +24,7 @@ placed eight times.
 - Each receptor cell holds one Mb unit (one of ``xmb1`` to ``xmb8``) in its VDD well, so every Mp
   mirrors the mean of the eight units.
 - Ct, Cf and Ca are drawn from one 2.5 um square MIM unit on met3 and met4 over the devices: Ct is
-  one unit, Cf eight and Ca 79.
+  one unit, Cf eight and Ca 80.
 - Mad, its replica and Mw sit in one well on VO. The filter pair, its replica and the bypass sit in
   one well on VS. Mp, the cascode, Ml and Mb share the receptor's VDD well, and the clamp replica and
   the test inverter's pfet share the bias cell's.
@@ -258,46 +258,43 @@ Results
 -------
 
 All figures come from the extracted layout unless noted. The run ``signoff run signoff/core.toml``
-(about 16 s on this machine) passed with zero DRC errors in both decks, an LVS match and the planted
-fault ``ca_unit_open`` caught by LVS. The row ``core_gain`` reads the eight outputs of the core_step
-bench:
+passed with zero DRC errors in both decks, an LVS match and the planted fault ``ca_unit_open``
+caught by LVS. The row ``core_gain`` reads the eight outputs of the core_step bench:
 
-=========  ======  ===============  =============
-Corner     ibg     Gain (V/e-fold)  Overshoot (%)
-=========  ======  ===============  =============
-tt         10 pA   0.348            2.6
-tt         100 nA  0.502            0.61
-ss_cold    10 pA   0.317            0.47
-ss_cold    100 nA  0.475            0.03
-ff_hot     10 pA   0.372            2.9
-ff_hot     100 nA  0.520            0.42
-=========  ======  ===============  =============
+=========  ======  ===============
+Corner     ibg     Gain (V/e-fold)
+=========  ======  ===============
+tt         10 pA   0.342 to 0.343
+tt         100 nA  0.487
+ss_cold    10 pA   0.311
+ss_cold    100 nA  0.458
+ff_hot     10 pA   0.368
+ff_hot     100 nA  0.497
+=========  ======  ===============
 
-The gain is about 3% lower than with the former 7 um units, mostly because 1/beta fell from 12.1 to
-11.0.
+The gain is a few percent lower than with the former 7 um units, mostly because 1/beta fell from
+12.1 to 11.1 before parasitics.
 
 Column on the extracted core
 ----------------------------
 
 With the core's layout listed in ``signoff/sulith.toml``, every column bench simulates this
-extracted core. The benches below were run one at a time with ``signoff sim signoff/sulith.toml
-BENCH --corner C`` on this drawing (other blocks as schematics); the whole ``signoff run`` was not
-repeated:
+extracted core. From ``signoff run signoff/sulith.toml`` (other blocks as schematics):
 
 =========  =====================  ==================  ===================  ======================
 Corner     step: gain (V/e-fold)  step: overshoot     ac: -3 dB at 10 pA   testmode: step error
 =========  =====================  ==================  ===================  ======================
-tt         0.348 to 0.507         4.8%                590 to 593 Hz        5.3%
-ss_cold    not run                not run             441 to 442 Hz        16.6%
-ff_hot     0.338 to 0.519         13.1%               1262 to 1277 Hz      10.8 to 10.9%
+tt         0.330 to 0.523         at most 2.5%        447 Hz               6.3 to 6.4%
+ss_cold    0.300 to 0.499         at most 2.4%        387 Hz               7.2 to 7.4%
+ff_hot     0.293 to 0.526         at most 9.8%        894 Hz               6.8 to 7.9%
 =========  =====================  ==================  ===================  ======================
 
-- The test step is now judged against 1/8 at every corner. It reads -47.4 mV at tt, -41.7 mV at
-  ss_cold and -44.6 mV at ff_hot against the predicted -50.0 mV.
-- At ff_hot the stretch row overshoot_bright reads 9.1% at 100 nA (at most 10%).
-- At tt the idle bench reads 3.59 nA and the ramp bench 3.65 mV. The noise bench reads 1.36 times
-  the shot noise at tt and 1.49 at ss_cold.
-- The model bench reads 3.9, 4.4 and 2.9% at tt, ss_cold and ff_hot (the model notes).
+- The step bench includes the falling-first steps, and the test step is judged against 1/8 and read
+  1 ms after the TSTEP edge.
+- The stretch row overshoot_bright reads at most 7.1% at 100 nA (ff_hot).
+- The idle bench reads 3.12, 2.59 and 9.54 nA, the ramp bench at most 3.2 mV and the noise bench
+  1.42 to 1.46 times the shot noise over the three corners.
+- The model bench reads 7.5, 9.2 and 6.5% at tt, ss_cold and ff_hot (the model notes).
 - The tester's TE pin (1 kOhm and 2 pF) stalled the transient after a light step while abstol was
   1e-16 A; TE is therefore the outermost rail, and abstol is 1e-15 A (see the design-failure notes).
 

@@ -2,7 +2,7 @@
 
 Sulith is a column of eight self-biased adaptive logarithmic photoreceptors for an always-on vision
 sensor, on SKY130 at 1.8 V. Each receptor's amplifier is biased by a mirror of the column's summed
-photocurrent plus a small floor from an on-chip pA reference, so the column draws 3.6 nA with 10 pA
+photocurrent plus a small floor from an on-chip pA reference, so the column draws 3.1 nA with 10 pA
 on every receptor (idle bench, tt, in the sign-off run below) and its speed follows the light.
 A test port lets a production tester check every receptor's transient gain without light: test legs
 replace the photocurrent, a small capacitor steps each receptor's feedback node, and the selected
@@ -29,34 +29,39 @@ receptors and the shared bias) is drawn by `layout/core.py` and simulated from i
 (the kit's transistor-level cells) stay schematics, which is why signoff reports each row "on the
 schematic". The model row compares the Verilog-A model (`doc/model.rst`) with the extracted core at
 each corner, the logic rows run the RTL and the synthesised netlist in Icarus, and the flow rows
-come from the test logic routed by the kit's stock OpenROAD flow. The stretch row on overshoot at
-100 nA is listed in `signoff/pending`, and the last row is the project's own. `doc/datasheet.rst`
-is the datasheet, with the production-test procedure.
+come from the test logic routed by the kit's stock OpenROAD flow. The two stretch rows gate nothing,
+and the last four rows are the project's own: the uniform 1 pA scene, the bare junction area under
+the met5 shield (read from the layout), the supply at every corner and a check that the idle bench's
+supply split adds up. `doc/datasheet.rst` is the datasheet, with the production-test procedure, and
+`signoff/pending` lists the design items still open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column supply current, buffer off, each receptor at 10 pA (transistors) | at most 10 | 3.5916 | nA | tt | 3.5916 | 3.5916 | met on the schematic |
-| Transient gain 5 ms after a 20% step, backgrounds 10 pA to 100 nA (extracted) | at least 0.25, at most 0.6 | 0.53117 | V/e-fold | ff_hot ibg=1e-07 | 0.32845 | 0.53117 | met on the schematic |
-| Overshoot on a 20% step, backgrounds 10 pA to 100 nA (extracted) | at most 25 | 14.263 | % | ff_hot ibg=1e-10 | 0.037101 | 14.263 | met on the schematic |
-| No limit cycle: output ripple 4 to 5 ms after each 20% step (extracted) | at most 10 | 0.034739 | mV | ff_hot ibg=1e-07 | 0.0002331 | 0.034739 | met on the schematic |
-| Upper -3 dB corner at 10 pA (extracted) | at least 300 | 473.81 | Hz | ss_cold | 473.81 | 1288.8 | met on the schematic |
-| Input-referred noise, 1 Hz to the -3 dB corner at 10 pA, over the photocurrent's shot noise (.noise, extracted) | at most 2 | 1.4388 | x shot | ss_cold | 1.3035 | 1.4388 | met on the schematic |
-| Output distance from its adapted level 3 s after a supply ramp, 10 pA (extracted) | at most 50 | 3.8911 | mV | tt | 3.1418 | 3.8911 | met on the schematic |
-| Test-mode step through mux and buffer, photodiode dark, against Ct/Cf (transistors) | at most 20 | 15.616 | % | ss_cold | 5.6809 | 15.616 | met on the schematic |
+| Column supply current, buffer off, each receptor at 10 pA (transistors) | at most 10 | 3.1172 | nA | tt | 3.1172 | 3.1172 | met on the schematic |
+| Transient gain 5 ms after a 20% step, backgrounds 10 pA to 100 nA (extracted) | at least 0.25, at most 0.6 | 0.29303 | V/e-fold | ff_hot ibg=1e-11 | 0.29303 | 0.52571 | met on the schematic |
+| Overshoot on a 20% step, backgrounds 10 pA to 100 nA (extracted) | at most 25 | 9.7531 | % | ff_hot ibg=1e-11 | -0.75541 | 9.7531 | met on the schematic |
+| No limit cycle: output ripple 4 to 5 ms after each 20% step (extracted) | at most 10 | 0.065895 | mV | ff_hot ibg=1e-07 | 0.00053377 | 0.065895 | met on the schematic |
+| Upper -3 dB corner at 10 pA (extracted) | at least 300 | 387.11 | Hz | ss_cold | 387.11 | 893.87 | met on the schematic |
+| Input-referred noise, 1 Hz to the -3 dB corner at 10 pA, over the photocurrent's shot noise (.noise, extracted) | at most 2 | 1.4624 | x shot | ff_hot | 1.4152 | 1.4624 | met on the schematic |
+| Output distance from its adapted level 3 s after a supply ramp, 10 pA (extracted) | at most 50 | 3.1623 | mV | tt | 1.2328 | 3.1623 | met on the schematic |
+| Test-mode step through mux and buffer, photodiode dark, against Ct/Cf (transistors) | at most 20 | 7.9396 | % | ff_hot | 6.316 | 7.9396 | met on the schematic |
 | Test buffer phase margin, unity gain into 10 pF (transistors) | at least 55 | 78.869 | deg | ff_hot | 78.869 | 81.869 | met on the schematic |
-| Whole column, eight backgrounds from 1 pA to 100 nA, gain of every receptor (typical) | at least 0.25, at most 0.6 | 0.51729 | V/e-fold | tt ilo=1e-12 | 0.36173 | 0.51729 | met on the schematic |
-| Whole column, eight backgrounds from 10 pA to 100 nA, gain of every receptor | at least 0.25, at most 0.6 | 0.52967 | V/e-fold | ff_hot ilo=1e-11 | 0.33464 | 0.52967 | met on the schematic |
-| Whole column, 10 pA to 100 nA, over a fixed-seed mismatch run (typical) | at least 0.25, at most 0.6 | 0.5293 | V/e-fold | tt ilo=1e-11 sample 2 | 0.35311 | 0.5293 | met on the schematic |
-| Overshoot on a 20% step of the whole column's mixed scene, 10 pA to 100 nA | at most 25 | 7.9028 | % | tt ilo=1e-11 | 0.060355 | 7.9028 | met on the schematic |
-| Verilog-A model against the transistors on transient gain, parameters from this corner's block runs | at most 10 | 4.561 | % | ff_hot | 3.723 | 4.561 | met on the schematic |
+| Whole column, eight backgrounds from 1 pA to 100 nA, gain of every receptor (typical) | at least 0.25, at most 0.6 | 0.35099 | V/e-fold | tt ilo=1e-12 | 0.35099 | 0.48645 | met on the schematic |
+| Whole column, eight backgrounds from 10 pA to 100 nA, gain of every receptor | at least 0.25, at most 0.6 | 0.31794 | V/e-fold | ss_cold ilo=1e-11 | 0.31794 | 0.49675 | met on the schematic |
+| Whole column, 10 pA to 100 nA, over a fixed-seed mismatch run (typical) | at least 0.25, at most 0.6 | 0.34271 | V/e-fold | tt ilo=1e-11 sample 5 | 0.34271 | 0.49439 | met on the schematic |
+| Overshoot on a 20% step of the whole column's mixed scene, 10 pA to 100 nA | at most 25 | 4.6923 | % | ss_cold ilo=1e-11 | 0.41224 | 4.6923 | met on the schematic |
+| Verilog-A model against the transistors on transient gain, parameters from this corner's block runs | at most 10 | 9.222 | % | ss_cold | 6.549 | 9.222 | met on the schematic |
 | Self-checking bench of the test logic against its model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Test logic through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup or hold slack of the routed test logic, slow corner, 5% derate | at least 0 | 1.0334 | ns | tt | 1.0334 | 1.0334 | met |
 | Worst setup or hold slack of the routed test logic, fast corner, 5% derate | at least 0 | 0.2104 | ns | tt | 0.2104 | 0.2104 | met |
-| Adapted-output spread across the column, untrimmed, 10 pA (mismatch, typical) | at most 20 | 8.4911 | mV | tt sample 5 | 2.2458 | 8.4911 | met on the schematic (stretch) |
-| Overshoot on a 20% step at 100 nA | at most 10 | 10.394 | % | ff_hot ibg=1e-07 | 0.037101 | 10.394 | missed on the schematic (stretch) |
-| Transient gain 5 ms after a 20% step, all eight receptors at 1 pA (typical) | at least 0.25, at most 0.6 | 0.35652 | V/e-fold | tt ibg=1e-12 | 0.35652 | 0.36879 | met on the schematic |
+| Adapted-output spread across the column, untrimmed, 10 pA (mismatch, typical) | at most 20 | 8.1026 | mV | tt sample 2 | 3.6296 | 8.1026 | met on the schematic (stretch) |
+| Overshoot on a 20% step at 100 nA | at most 10 | 7.0604 | % | ff_hot ibg=1e-07 | -0.75541 | 7.0604 | met on the schematic (stretch) |
+| Transient gain 5 ms after a 20% step, all eight receptors at 1 pA (typical) | at least 0.25, at most 0.6 | 0.33681 | V/e-fold | tt ibg=1e-12 | 0.33681 | 0.36769 | met on the schematic |
+| Junction area of the drawn core under no met5, every net but PD (layout) | at most 0 | 0 | um2 | tt | 0 | 0 | met |
+| Column supply current, buffer off, each receptor at 10 pA, every corner (extracted) | at most 10 | 9.5387 | nA | ff_hot | 2.5943 | 9.5387 | met on the schematic |
+| Supply split of the idle bench against the column's own supply current, every corner (extracted) | at most 1 | 0.028545 | % | tt | 0.0045331 | 0.028545 | met on the schematic |
 
 ![Response of receptor 0 to a 20% step of all eight receptors, extracted core, tt](doc/response.png)
 
@@ -79,7 +84,8 @@ KLayout and Magic, an LVS match, and the row core_gain on the extracted core at 
 `doc/core_layout.png` from it with KLayout's Python module. `make sim` runs the step bench at typical
 and plots the receptors' response into `doc/response.png`. `make blocks` repeats the block runs and
 `make crossings` the runs at the crossings of the specification's ranges, both recorded in
-`doc/blocks.rst`. `make model` compiles `model/receptor.va` with OpenVAF, and `make staircase` runs
+`doc/blocks.rst`. `make tester` repeats the testmode bench at the tester's logic levels and
+tolerances (`doc/blocks/tester.rst`). `make model` compiles `model/receptor.va` with OpenVAF, and `make staircase` runs
 the model alone on five decades of background (`doc/model.rst`). `make logic-bench` runs the logic's
 self-checking bench and reset test, and `make flow` takes the logic through the stock OpenROAD flow
 for sky130hd and times it at the slow and fast corners with a 5% derate (about 1.5 minutes on one
