@@ -124,6 +124,6 @@ of CI because it adds nothing that the rows do not judge.
 
 .. image:: staircase.png
 
-The gain stays between 0.31 and 0.52 V/e-fold over the five decades. It rises above 10 nA, where
-Mfb leaves weak inversion, and falling edges read a few percent lower than rising ones because the
-pair opens exponentially below VO. A decade step settles within one to two seconds.
+The gain stays between 0.30 and 0.52 V/e-fold over the five decades. It rises above 10 nA, where
+Mfb leaves weak inversion. With the gate hold capacitor on GAD, falling edges now read up to 3%
+higher than rising ones, because the pair no longer opens faster on a fall. A decade step settles within one to two seconds.
