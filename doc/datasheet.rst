@@ -170,8 +170,12 @@ The tester's pins must meet these conditions:
 ==========  ==============================================================================
 Pin         Condition
 ==========  ==============================================================================
-TE, SEL     low at most 0.2 V, high at least VDD - 0.3 V; edges of 1 us or less
-SEL         high and low for 50 ns or more (10 MHz, the clock of the logic's timing runs)
+TE          low at most 0.2 V, high at least VDD - 0.3 V; edges of 1 us or less
+SEL         low at most 0.2 V, high at least VDD - 0.3 V; high and low for 50 ns or more (10 MHz,
+            the clock of the logic's timing runs); edges no slower than the testmode bench's, a
+            1 ns edge at the source through 1 kohm and 2 pF. SEL edges of 1 us fail at ff_hot,
+            where the counter advances by more than one receptor on a pulse (a schematic run of
+            test_ctrl alone as synthesised, on the kit's transistor-level cells).
 IREF        10 nA within 20%, from a source that holds its current between 0 and 0.6 V; the
             pin sits at 0.26 V at ff_hot, 0.33 V at tt and 0.38 V at ss_cold
 TSTEP       0 to 0.5 V; the step scales with TSTEP, so its error enters the reading one to one
@@ -199,5 +203,5 @@ ff_hot     0.717 to 0.736 V     -46.0 to -46.6 mV   6.8 to 7.9%
 V_before moves by up to 20 mV from one receptor to the next as the selected output settles, so
 only the step is judged. The step is read 1 ms after the edge because the loop in test mode settles
 with a time constant near 0.25 ms at ss_cold. The step is Ct/Cf of TSTEP, so a fault in the divider
-moves it directly (Cf at half its area would double it), and a wrong selection reads about 100%
-because the selected output does not move. The test takes about 125 ms.
+moves it directly (Cf at half its area would double it). A wrong selection steps the receptor that
+is selected, so its reading looks normal and does not show the fault. The test takes about 125 ms.

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers with no part in it, who wo
 through it and reported only faults they could show. A second review of the plan added two cases
 (R1 and R2), and a second round, which read the first cut's netlists and waveforms, added findings 12
 to 20. A third round, which read the drawn and extracted core, added findings 21 to 36 (last
-table). Each table keeps the finding, what the design does about it and the run that covers it.
-Figures are from the schematic unless the row says otherwise.
+table, which also holds finding 37 from a later run of the select logic). Each table keeps the
+finding, what the design does about it and the run that covers it. Figures are from the schematic
+unless the row says otherwise.
 "Open" means the covering run exists but the figure is not met yet, or the run is not built yet; both
 are listed in ``signoff/pending``.
 
@@ -299,3 +300,8 @@ been run.
      - moderate
      - Planned: the logic routed up to met4 with its stripes and pins on met4.
      - The column macro's DRC and LVS: not yet run.
+   * - 37
+     - 1 us SEL edges advance the select counter past receptors at ff_hot, so some go untested.
+     - serious
+     - None in the logic; the datasheet limits SEL edges to the testmode bench's.
+     - Schematic run of test_ctrl alone at ff_hot.
