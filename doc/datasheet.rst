@@ -170,12 +170,13 @@ The tester's pins must meet these conditions:
 ==========  ==============================================================================
 Pin         Condition
 ==========  ==============================================================================
-TE          low at most 0.2 V, high at least VDD - 0.3 V; edges of 1 us or less
-SEL         low at most 0.2 V, high at least VDD - 0.3 V; high and low for 50 ns or more (10 MHz,
-            the clock of the logic's timing runs); edges no slower than the testmode bench's, a
-            1 ns edge at the source through 1 kohm and 2 pF. SEL edges of 1 us fail at ff_hot,
-            where the counter advances by more than one receptor on a pulse (a schematic run of
-            test_ctrl alone as synthesised, on the kit's transistor-level cells).
+TE, SEL     low at most 0.2 V, high at least VDD - 0.3 V
+TE          edges of 1 us or less
+SEL         high and low for 50 ns or more (10 MHz, the clock of the logic's timing runs), with
+            edges no slower than the testmode bench's (1 ns at the source, through 1 kohm and
+            2 pF). Edges of 1 us fail at ff_hot, where the counter advances by more than one
+            receptor on a pulse (schematic run of test_ctrl alone as synthesised, on the kit's
+            transistor-level cells).
 IREF        10 nA within 20%, from a source that holds its current between 0 and 0.6 V; the
             pin sits at 0.26 V at ff_hot, 0.33 V at tt and 0.38 V at ss_cold
 TSTEP       0 to 0.5 V; the step scales with TSTEP, so its error enters the reading one to one

@@ -579,3 +579,14 @@ slow-element block run gives tau_a 127, 99 and 42 ms rising at tt, ss_cold and f
 tau_f 1.67, 1.40 and 0.74 s (1.41, 1.21 and 0.58 s). Runs with one file reverted at a time place
 the tau_a change in the receptor's lines and the tau_f change in the bias block's. The column benches
 run on the extracted core, which always had the split, so their figures do not move with it.
+
+Select counter skipped receptors on slow SEL edges
+--------------------------------------------------
+With SEL edges of 1 us (and of 300 ns) at ff_hot, test_ctrl advanced by more than one receptor on a
+pulse. The enabled receptor after successive pulses read 0, 2, 5, 2, 7, 2, 5, 2, 5, 2 (schematic run
+of test_ctrl alone as synthesised, on the kit's transistor-level cells, SEL through 1 kohm and 2 pF,
+not kept as a bench). SEL clocks the three dfrtp flops directly. While a slow edge crosses the
+threshold, each flop's internal clock phases overlap and pass its input for several ns, so the new
+count races through the Gray logic into the next flop within the same edge. The testmode bench
+drives SEL with 1 ns edges, so it never showed this. Fix: the datasheet limits SEL edges to the
+testmode bench's. The logic is unchanged, so slower edges still miscount at ff_hot.
